@@ -1,0 +1,91 @@
+// -----------------------------------------------------------------------------
+// pq_seq.sv   wake-up sequencer of the amplifier
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module pq_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic bias_en,
+    output logic drv_en,
+    output logic pa_en,
+    output logic fast,
+    output logic ready
+);
+
+    localparam int unsigned READY_CYCLES = 4;
+
+    logic       sync_first;
+    logic       sync_second;
+    logic       gate_enable;
+    logic       gate_latched;
+    logic       gated_clk;
+    logic [1:0] count;
+
+    // ---------------------------------------------------------------- synchroniser
+
+    // These two flops are the only ones that see CLK in power-down.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_first  <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first  <= en;
+            sync_second <= sync_first;
+        end
+    end
+
+    // ---------------------------------------------------------------- clock gate
+
+    // Latch open while CLK is low, so the gated clock has no glitch. The first
+    // synchroniser stage opens the gate one edge ahead of bias_en.
+    assign gate_enable = sync_first | sync_second | bias_en | drv_en | pa_en
+                       | fast | ready | (count != 2'd0);
+
+    always_latch begin
+        if (!clk) gate_latched = gate_enable;
+    end
+
+    assign gated_clk = clk & gate_latched;
+
+    // ---------------------------------------------------------------- steps
+
+    // bias_en samples the first stage directly, so it rises on the second
+    // edge after EN. On the way down each stage holds until the one after it
+    // has dropped.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en <= 1'b0;
+            drv_en  <= 1'b0;
+            pa_en   <= 1'b0;
+            fast    <= 1'b0;
+        end else begin
+            bias_en <= sync_first | drv_en;
+            drv_en  <= sync_second ? bias_en : pa_en;
+            pa_en   <= sync_second & drv_en;
+            fast    <= (sync_first & ~bias_en)
+                     | (sync_second & bias_en & ~drv_en)
+                     | (sync_second & drv_en & ~pa_en);
+        end
+    end
+
+    // ---------------------------------------------------------------- ready
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= 2'd0;
+            ready <= 1'b0;
+        end else if (pa_en && sync_second) begin
+            if (!ready) begin
+                if (count == 2'(READY_CYCLES - 1)) ready <= 1'b1;
+                else count <= count + 2'd1;
+            end
+        end else begin
+            count <= 2'd0;
+            ready <= 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# passivity.test   transformers alone: I - S^H S and the inductance matrix
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tools]
+package require pq::passivity
+package require pq::touchstone
+package require pq::rawfile
+
+set scratch [makeDirectory passivity_scratch]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Terminal names of a subcircuit, continuation lines included.
+proc terminals {path cell} {
+    set text [string map {"\n+" " "} [slurp $path]]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+            && [string equal -nocase [lindex $words 1] $cell]} {
+            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        }
+    }
+    error "$path holds no subcircuit $cell"
+}
+
+# Runs the cell alone in .sp with a 50 ohm port on every terminal but VSS,
+# from 0.1 to 20 GHz. Returns the lowest eigenvalue of I - S^H S and the
+# simulator's complaints about inductance matrices.
+proc passivity {cell files} {
+    global scratch env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set ports [terminals [lindex $files end] $cell]
+    set deck [file join $scratch $cell.sp]
+    set raw [file join $scratch $cell.raw]
+    set channel [open $deck w]
+    puts $channel "passivity of $cell"
+    puts $channel ".lib [file join $models cornerCAP.lib] cap_typ"
+    puts $channel ".lib [file join $models cornerRES.lib] res_typ"
+    foreach file $files {
+        puts $channel ".include $file"
+    }
+    set nodes {}
+    set number 0
+    foreach port $ports {
+        if {[string equal -nocase $port VSS]} {
+            lappend nodes 0
+            continue
+        }
+        incr number
+        lappend nodes n$number
+        puts $channel "V$number n$number 0 dc 0 ac 1 portnum $number z0 50"
+    }
+    puts $channel "X1 $nodes $cell"
+    puts $channel ".sp dec 40 0.1e9 20e9"
+    puts $channel ".control\nset num_threads=1\nrun\nwrite $raw\n.endc\n.end"
+    close $channel
+    file delete -force $raw
+    set log [exec ngspice -b $deck 2>@1]
+    set network [::pq::touchstone::from_raw [::pq::rawfile::read $raw] 50.0]
+    set complaints [regexp -all -inline -line {.*not positive definite.*} $log]
+    dict create lowest [dict get [::pq::passivity::lowest $network] eigenvalue] \
+        complaints $complaints ports [dict get $network ports]
+}
+
+# ---------------------------------------------------------------- eigenvalues
+
+test hermitian-known {eigenvalues of a Hermitian matrix worked by hand} -body {
+    # [[2, j], [-j, 2]] has eigenvalues 1 and 3
+    lmap value [::pq::passivity::hermitian_eigenvalues {{{2 0} {0 1}} {{0 -1} {2 0}}}] {
+        format %.9f $value
+    }
+} -result {1.000000000 3.000000000}
+
+test attenuator-passive {a matched 6 dB attenuator leaves 0.75} -body {
+    set network [dict create ports 2 z0 50.0 frequencies {1e9} \
+        matrices [list {{{0 0} {0.5 0}} {{0.5 0} {0 0}}}]]
+    format %.6f [dict get [::pq::passivity::lowest $network] eigenvalue]
+} -result {0.750000}
+
+test amplifier-active {a two-port with gain has a negative eigenvalue} -body {
+    set network [dict create ports 2 z0 50.0 frequencies {1e9 2e9} \
+        matrices [list {{{0 0} {0.1 0}} {{0.5 0} {0 0}}} {{{0 0} {0.1 0}} {{0 2} {0 0}}}]]
+    set result [::pq::passivity::lowest $network]
+    list [format %.6f [dict get $result eigenvalue]] [dict get $result frequency]
+} -result {-3.000000 2e9}
+
+# ---------------------------------------------------------------- circuits
+
+test planted-indefinite {one primary coupled to four uncoupled secondaries is refused} -body {
+    set result [passivity indefinite_split [list [file join $here cases indefinite_split.sp]]]
+    expr {[llength [dict get $result complaints]] > 0 || [dict get $result lowest] < -1e-6}
+} -result 1
+
+foreach cell {pq_split pq_comb} {
+    test passive-$cell "$cell alone has I - S^H S >= 0 and a positive-definite inductance matrix" -body {
+        set result [passivity $cell [list [file join $root design pq_coil.sp] \
+            [file join $root design $cell.sp]]]
+        list [dict get $result complaints] [expr {[dict get $result lowest] >= -1e-6}]
+    } -result {{} 1}
+}
+
+removeDirectory passivity_scratch
+cleanupTests

@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl   package index of the measurement code
+# ------------------------------------------------------------------------------
+
+foreach {name file} {
+    pq::cmath      cmath.tcl
+    pq::touchstone touchstone.tcl
+    pq::stability  stability.tcl
+    pq::rawfile    rawfile.tcl
+    pq::envelope   envelope.tcl
+    pq::stress     stress.tcl
+    pq::passivity  passivity.tcl
+} {
+    package ifneeded $name 1.0 [list source [file join $dir $file]]
+}
