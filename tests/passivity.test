@@ -8,7 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tools]
 package require pq::passivity
-package require pq::touchstone
+package require pq::stability
 package require pq::rawfile
 
 set scratch [makeDirectory passivity_scratch]
@@ -33,15 +33,17 @@ proc terminals {path cell} {
     error "$path holds no subcircuit $cell"
 }
 
-# Runs the cell alone in .sp with a 50 ohm port on every terminal but VSS,
-# from 0.1 to 20 GHz. Returns the lowest eigenvalue of I - S^H S and the
-# simulator's complaints about inductance matrices.
+# Runs the cell alone with a port on every terminal but VSS, from 0.1 to
+# 20 GHz: 1 A of AC current into one port at a time, every other port open,
+# gives the impedance matrix, and from it S to 50 ohm. Returns the lowest
+# eigenvalue of I - S^H S and the simulator's complaints about inductance
+# matrices. ngspice's .sp analysis is not used here because its run time
+# grows steeply past six ports.
 proc passivity {cell files} {
     global scratch env
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set ports [terminals [lindex $files end] $cell]
     set deck [file join $scratch $cell.sp]
-    set raw [file join $scratch $cell.raw]
     set channel [open $deck w]
     puts $channel "passivity of $cell"
     puts $channel ".lib [file join $models cornerCAP.lib] cap_typ"
@@ -50,26 +52,63 @@ proc passivity {cell files} {
         puts $channel ".include $file"
     }
     set nodes {}
-    set number 0
+    set probes {}
+    set count 0
     foreach port $ports {
         if {[string equal -nocase $port VSS]} {
             lappend nodes 0
             continue
         }
-        incr number
-        lappend nodes n$number
-        puts $channel "V$number n$number 0 dc 0 ac 1 portnum $number z0 50"
+        incr count
+        lappend nodes n$count
+        lappend probes v(n$count)
+        # 1 Gohm gives every terminal a DC path
+        puts $channel "I$count 0 n$count dc 0 ac 0\nRdc$count n$count 0 1G"
     }
     puts $channel "X1 $nodes $cell"
-    puts $channel ".sp dec 40 0.1e9 20e9"
-    puts $channel ".control\nset num_threads=1\nrun\nwrite $raw\n.endc\n.end"
+    puts $channel ".control\nset num_threads=1"
+    for {set k 1} {$k <= $count} {incr k} {
+        file delete -force [file join $scratch ${cell}_$k.raw]
+        puts $channel "alter i$k acmag = 1\nac dec 40 0.1e9 20e9"
+        puts $channel "write [file join $scratch ${cell}_$k.raw] $probes\nalter i$k acmag = 0"
+    }
+    puts $channel ".endc\n.end"
     close $channel
-    file delete -force $raw
-    set log [exec ngspice -b $deck 2>@1]
-    set network [::pq::touchstone::from_raw [::pq::rawfile::read $raw] 50.0]
+    # rppd is an OSDI model, loaded from a start-up file beside the deck
+    set init [open [file join $scratch .spiceinit] w]
+    puts $init "set num_threads=1"
+    puts $init "osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]"
+    close $init
+    set here [pwd]
+    cd $scratch
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $cell: $log"
+    }
+
+    set columns {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set raw [::pq::rawfile::read [file join $scratch ${cell}_$k.raw]]
+        set frequencies [lmap value [::pq::rawfile::vector $raw frequency] {lindex $value 0}]
+        lappend columns [lmap probe $probes {::pq::rawfile::vector $raw $probe}]
+    }
+    set matrices {}
+    for {set p 0} {$p < [llength $frequencies]} {incr p} {
+        set z {}
+        for {set i 0} {$i < $count} {incr i} {
+            set row {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend row [lindex $columns $j $i $p]
+            }
+            lappend z $row
+        }
+        lappend matrices [::pq::stability::z_to_s $z 50.0]
+    }
+    set network [dict create ports $count z0 50.0 frequencies $frequencies matrices $matrices]
     set complaints [regexp -all -inline -line {.*not positive definite.*} $log]
     dict create lowest [dict get [::pq::passivity::lowest $network] eigenvalue] \
-        complaints $complaints ports [dict get $network ports]
+        complaints $complaints ports $count
 }
 
 # ---------------------------------------------------------------- eigenvalues

@@ -1,0 +1,51 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {-----------------------------------------------------------------------------
+pq_drv.sch   driver pair with gate bias and clamps
+-----------------------------------------------------------------------------} -200 -460 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=INN}
+C {opin.sym} 900 -300 0 0 {name=p3 lab=OUTP}
+C {opin.sym} 900 -260 0 0 {name=p4 lab=OUTN}
+C {iopin.sym} 900 -200 0 0 {name=p5 lab=SP}
+C {iopin.sym} 900 -160 0 0 {name=p6 lab=SN}
+C {ipin.sym} -300 -200 0 0 {name=p7 lab=VG}
+C {ipin.sym} -300 -160 0 0 {name=p8 lab=CLAMP}
+C {iopin.sym} 900 -100 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=OUTP}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=INP}
+C {lab_pin.sym} 120 30 0 0 {name=l3 lab=SP}
+C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=OUTN}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INN}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=SN}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {5 mA each at VG, class AB at full drive} 140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l9 lab=INP}
+C {lab_pin.sym} 80 200 0 0 {name=l10 lab=CLAMP}
+C {lab_pin.sym} 120 230 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 120 200 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l13 lab=INN}
+C {lab_pin.sym} 380 200 0 0 {name=l14 lab=CLAMP}
+C {lab_pin.sym} 420 230 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l16 lab=VSS}
+T {gate clamps, small so the gate load stays low} 140 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=R1 w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -230 0 0 {name=l17 lab=INP}
+C {lab_pin.sym} 100 -170 0 0 {name=l18 lab=VG}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -230 0 0 {name=l19 lab=INN}
+C {lab_pin.sym} 400 -170 0 0 {name=l20 lab=VG}
+T {2 kOhm gate feed, also damps the gates} 140 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l21 lab=VG}
+C {lab_pin.sym} 700 30 0 0 {name=l22 lab=VSS}
+T {2.7 pF holds the feed end of the gate resistors at RF ground} 740 0 0 0 0.2 0.2 {}

@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------------------
+* pq_out.sp   output stage: core, degeneration coils, combiner
+* ------------------------------------------------------------------------------
+
+* lsrc is the degeneration coil at each source, set for mu above 1.05 in both
+* modes. degen = 0 ties the sources to VSS, for the mu table without degeneration.
+.subckt pq_out G1P G1N G2P G2N G3P G3N G4P G4N CLAMP VDD RFOUT VSS degen=1 lsrc=0.5n
+
+* ------------------------------------------------------------------ core and coils
+
+.if (degen == 1)
+XCORE G1P G1N G2P G2N G3P G3N G4P G4N
++     D1P D1N D2P D2N D3P D3N D4P D4N
++     S1P S1N S2P S2N S3P S3N S4P S4N CLAMP VSS pq_core
+
+XLS1P S1P VSS pq_coil l={lsrc}
+XLS1N S1N VSS pq_coil l={lsrc}
+XLS2P S2P VSS pq_coil l={lsrc}
+XLS2N S2N VSS pq_coil l={lsrc}
+XLS3P S3P VSS pq_coil l={lsrc}
+XLS3N S3N VSS pq_coil l={lsrc}
+XLS4P S4P VSS pq_coil l={lsrc}
+XLS4N S4N VSS pq_coil l={lsrc}
+
+* estimated wire capacitance of the source runs to the coils
+CW_S1P S1P VSS 10f
+CW_S1N S1N VSS 10f
+CW_S2P S2P VSS 10f
+CW_S2N S2N VSS 10f
+CW_S3P S3P VSS 10f
+CW_S3N S3N VSS 10f
+CW_S4P S4P VSS 10f
+CW_S4N S4N VSS 10f
+.else
+XCORE G1P G1N G2P G2N G3P G3N G4P G4N
++     D1P D1N D2P D2N D3P D3N D4P D4N
++     VSS VSS VSS VSS VSS VSS VSS VSS CLAMP VSS pq_core
+.endif
+
+* ------------------------------------------------------------------ combiner
+
+XCOMB D1P D1N D2P D2N D3P D3N D4P D4N VDD RFOUT VSS pq_comb
+
+* ------------------------------------------------------------------ wire loads
+
+* Estimated wire capacitance to VSS, not extracted, for gate runs of about
+* 100 um to the core's centre and drain runs of about 150 um of TopMetal1.
+CW_G1P G1P VSS 15f
+CW_G1N G1N VSS 15f
+CW_G2P G2P VSS 15f
+CW_G2N G2N VSS 15f
+CW_G3P G3P VSS 15f
+CW_G3N G3N VSS 15f
+CW_G4P G4P VSS 15f
+CW_G4N G4N VSS 15f
+CW_D1P D1P VSS 25f
+CW_D1N D1N VSS 25f
+CW_D2P D2P VSS 25f
+CW_D2N D2N VSS 25f
+CW_D3P D3P VSS 25f
+CW_D3N D3N VSS 25f
+CW_D4P D4P VSS 25f
+CW_D4N D4N VSS 25f
+CW_RFOUT RFOUT VSS 40f
+.ends pq_out
