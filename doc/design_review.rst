@@ -117,7 +117,9 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - Any mu row of the core's own configuration is the in-place
        measurement: the extracted core inside the specified coils,
        pq_split and the loaded pq_comb.
-     - not built yet: pending (``pq_core:layout``) holds the rule
+     - ``bare_ua`` (one unit alone, schematic, typ): mu 0.086 at 0.5 GHz,
+       which confirms the case; the core's configuration is not built yet,
+       and its pending row (``pq_core:layout``) holds the rule
    * - C2
      - With the bench's 50 ohm sources at the input, their conductance is
        inside the driver's measured two-port, so a high-impedance source

@@ -110,6 +110,20 @@ test raw-binary {a binary raw file is read} -body {
     ::pq::rawfile::vector [::pq::rawfile::read $path] v(a)
 } -result {0.25 -0.5}
 
+test raw-binary-columns {only the wanted columns of a binary raw file are read} -body {
+    set path [file join $scratch g.raw]
+    set channel [open $path wb]
+    puts -nonewline $channel "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n"
+    puts -nonewline $channel [binary format q6 {0.0 0.25 -1.5 1e-9 -0.5 2.5}]
+    close $channel
+    set raw [::pq::rawfile::read $path {v(b)}]
+    list [dict keys [dict get $raw vectors]] [::pq::rawfile::vector $raw v(b)]
+} -result {{time v(b)} {-1.5 2.5}}
+
+test raw-binary-missing-column {a wanted column that the file lacks fails} -body {
+    ::pq::rawfile::read [file join $scratch g.raw] {v(c)}
+} -returnCodes error -result {no vector 'v(c)' in the raw file}
+
 test raw-binary-cut {a binary raw file cut short fails} -body {
     set path [file join $scratch f.raw]
     set channel [open $path wb]

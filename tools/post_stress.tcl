@@ -33,7 +33,16 @@ set listing [read $channel]
 close $channel
 
 set devices [::pq::stress::devices $listing]
-set raw [::pq::rawfile::read [file join $folder $raw_name]]
+set wanted {}
+foreach device $devices {
+    foreach terminal {drain gate source} {
+        set node [dict get $device $terminal]
+        if {$node ne "0" && "v($node)" ni $wanted} {
+            lappend wanted "v($node)"
+        }
+    }
+}
+set raw [::pq::rawfile::read [file join $folder $raw_name] $wanted]
 set peaks [::pq::stress::peaks $raw $devices]
 set worst [::pq::stress::worst $peaks]
 

@@ -5,12 +5,14 @@
 # Returns a dict: title, plot, complex (0 or 1), points, names (lower case,
 # in file order) and vectors (name -> list of values; complex values are
 # {re im} pairs). Binary and ASCII files are read; only the first plot is.
+# With a list of wanted names, a binary file gives only those vectors and
+# the scale (time or frequency), which saves memory on large runs.
 
 package provide pq::rawfile 1.0
 
 namespace eval ::pq::rawfile {}
 
-proc ::pq::rawfile::read {path} {
+proc ::pq::rawfile::read {path {wanted ""}} {
     if {![file exists $path]} {
         error "$path: no such raw file"
     }
@@ -66,6 +68,9 @@ proc ::pq::rawfile::read {path} {
         set expected [expr {8 * $width * $count * $points}]
         if {[string length $data] < $expected} {
             error "$path: [string length $data] bytes of data where $expected are needed"
+        }
+        if {$wanted ne ""} {
+            return [read_columns $path $data $names $wanted $complex $points $title $plot]
         }
         binary scan $data q[expr {$width * $count * $points}] values
     } else {
@@ -123,4 +128,49 @@ proc ::pq::rawfile::vector {raw name} {
         error "no vector '$name' in the raw file"
     }
     dict get $raw vectors $name
+}
+
+# Picks columns out of binary data row by row.
+proc ::pq::rawfile::read_columns {path data names wanted complex points title plot} {
+    set width [expr {$complex ? 2 : 1}]
+    set row_bytes [expr {8 * $width * [llength $names]}]
+    set columns [list 0]
+    foreach name $wanted {
+        set index [lsearch -exact $names [string tolower $name]]
+        if {$index < 0} {
+            error "no vector '[string tolower $name]' in the raw file"
+        }
+        if {$index ni $columns} {
+            lappend columns $index
+        }
+    }
+    set format ""
+    set variables {}
+    foreach index $columns {
+        append format "@[expr {8 * $width * $index}]q$width "
+        lappend variables value$index
+    }
+    set lists [dict create]
+    for {set p 0} {$p < $points} {incr p} {
+        set row [string range $data [expr {$p * $row_bytes}] [expr {($p + 1) * $row_bytes - 1}]]
+        binary scan $row $format {*}$variables
+        foreach index $columns {
+            set value [set value$index]
+            if {!$complex} {
+                set value [lindex $value 0]
+            }
+            dict lappend lists $index $value
+        }
+    }
+    set vectors [dict create]
+    foreach index $columns {
+        set list [dict get $lists $index]
+        # Finite doubles print with digits and e only; nan and inf have an n.
+        if {[lsearch -nocase -glob [concat {*}$list] *n*] >= 0} {
+            error "$path: vector [lindex $names $index] holds a value that is not finite"
+        }
+        dict set vectors [lindex $names $index] $list
+    }
+    dict create title $title plot $plot complex $complex points $points \
+        names $names vectors $vectors
 }

@@ -1,0 +1,129 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   design failures met and how each was mended
+.. ----------------------------------------------------------------------------
+
+==============================
+pewter-quad design failures
+==============================
+
+Each note gives the symptom, its cause, the fix and the run that showed it.
+All runs are schematic simulations in ngspice unless a note says otherwise.
+
+1 Output stage
+==============
+
+1.1 Gate drive power
+--------------------
+
+At the typical corner the eight output gates took 12.3 mW at Psat, with a
+real part of 6 mS a gate. The hv model gives every instance a fixed gate
+resistance of about 35 ohm, whatever its width or finger count. Each output
+device is therefore eight instances of 60 um (m = 8), which cut the drive
+power to 5.4 mW with 0.15 nH coils. Shown by the output stage's own psat
+deck and a Y-parameter sweep of one device.
+
+1.2 Differential-mode mu in band
+--------------------------------
+
+With the gate resistance lowered, mu_dm in place fell to 0.61 near
+2.34 GHz with 0.15 nH source coils, because the gate resistance had been
+hiding the device's potential instability. The coils were raised to
+0.5 nH, which lifted mu_dm at 2.44 GHz from 0.69 to 1.36 for 0.3 dB of
+Pout. Shown by the output stage's mu deck and a coil sweep.
+
+1.3 Differential-mode mu at 10 GHz
+----------------------------------
+
+mu_dm was 1.03 at 10 GHz, where the drain tuning capacitor of the combiner
+is nearly lossless (|Sdd22| 0.93). A 4 ohm rppd in series with the tuning
+capacitor damps it and gave 1.105. Shown by a sweep of that resistor.
+
+2 Bias and regulator
+====================
+
+2.1 Wide PMOS fingers
+---------------------
+
+A single 26.6 um finger of sg13_lv_pmos gave the current of an 8 um one,
+so VG_DRV sat at 0.63 V. The current a micrometre falls above about 15 um
+a finger. Every PMOS now has fingers of 10 um or less. Shown by a width
+scan of one device.
+
+2.2 VREF start-up and kick
+--------------------------
+
+VREF took 100 ns to rise, because a 4 um long mirror was charged by 10 uA,
+and the error amplifier's turn-on then pulled it down by 0.26 V, because
+VREF was a 150 kohm node. The reference cell now runs at 50 uA with 1 um
+devices and drives 15 kohm with 0.25 pF. Shown by the enable-sequence
+transient of the bias block.
+
+2.3 Regulator operating point at cold
+-------------------------------------
+
+At the cold corner the full-load operating point of the loop-gain bench
+failed (gmin and source stepping both failed) and the fallback transient
+point left VOUT at 0.97 V. The ideal 16 mA sink forced current into an
+unpowered output. The bench's sink now fades out below 0.1 V. Shown by the
+vreg bench at the cold corner.
+
+2.4 Error amplifier offset
+--------------------------
+
+The regulator's offset reached 21 mV at the fast corner and 85 °C, from
+drain-induced barrier lowering in the weak-inversion NMOS output mirror.
+That mirror now has L = 2 um. Shown by a corner scan of VOUT.
+
+2.5 Dropout margin
+------------------
+
+At slow and cold with 16 mA the pass device's gate sat near 0.3 V, with
+no room left. The pass device was widened from 600 to 1000 um. Shown by a
+load scan of VOUT.
+
+2.6 Phase margin at the fast corner
+-----------------------------------
+
+With a 2 pF Miller capacitor alone the regulator's phase margin was 48°
+at the fast corner. A 540 ohm nulling resistor in series with it gave
+65.7°. Shown by the vreg bench.
+
+2.7 Disturbances between bias lines
+-----------------------------------
+
+Switching the VG_OUT source at PA_EN moved VG_DRV by 2.6 %, through the
+shared mirror line, and VG_OUT dipped 9 mV for 30 to 40 ns when FAST
+ended, because the boost replica discharged it as its gate fell. Each
+switched source now dumps its current to VSS while off, VG_OUT has a line
+of its own, and the boost charges a node (vgf_d) that is joined to VG_OUT
+by a switch that carries no current once VG_OUT has arrived. Shown by the
+enable-sequence transient.
+
+2.8 Power-down leakage
+----------------------
+
+The bias block drew 6.8 uA in power-down at the typical corner and 85 °C,
+because the hv diode's leakage voltage turned the lv follower on. The
+follower's resistors are now opened and its gate clamped in power-down,
+which left 1.08 uA at the fast corner and 85 °C. Shown by the power-down
+transient of the bias block.
+
+2.9 Regulator overshoot at power-down
+-------------------------------------
+
+VOUT rose to 1.13 V when every enable fell at once, because the driver's
+current stopped within 50 ps. DRV_CLAMP now closes over 6 to 10 ns and the
+pass gate's pull-up is stronger. Shown by the enable-sequence transient.
+
+3 Measurement
+=============
+
+3.1 Multi-port S-parameters
+---------------------------
+
+ngspice's .sp analysis took 8.4 s with eight ports and had not finished
+ten ports after ten minutes, while six ports took 0.08 s. The in-place
+four-ports and the passivity test therefore take the impedance matrix from
+AC runs that inject 1 A at one port at a time with every other port open,
+and convert it to S. Shown by a scaling run of an RC network with 2 to 12
+ports.
