@@ -11,6 +11,9 @@ pout: input-power sweep at 2.44 GHz in one transient
 
 .param f0 = 2.44e9
 
+* as the psat bench
+.option reltol=1e-3
+
 * ---------------------------------------------------------------- supply
 
 Vsup  vsup  0      {vdd}

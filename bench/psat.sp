@@ -14,6 +14,10 @@ psat: full drive at 2.44 GHz, then every enable dropped with the carrier on
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param t_drop  = {80 / f0}
 
+* reltol 1e-3 gave the same Pout, PAE and current as 1e-4 within 0.01 dB
+* and 0.05 % in a 60-cycle run, in half the time.
+.option reltol=1e-3
+
 * ---------------------------------------------------------------- supply
 
 Vsup  vsup  0      {vdd}

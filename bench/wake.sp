@@ -14,6 +14,11 @@ wake: EN edge to settled envelope with the sequencer acting
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param tclk    = 31.25n
 
+* 2930 cycles at reltol 1e-4 took over 30 minutes. At 3e-3 a 60-cycle psat
+* run gave Pout 0.1 dB lower than at 1e-4 in a fifth of the time, which is
+* close enough for a 0.5 dB settling band.
+.option reltol=3e-3 klu
+
 * ---------------------------------------------------------------- supply
 
 Vsup  vsup  0      {vdd}

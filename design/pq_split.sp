@@ -8,6 +8,13 @@
 * the inductance matrix is positive definite (smallest eigenvalue of the
 * normalised matrix 0.325). Whole-winding coupling is
 * (k1 + k2) / (1 + kh) = 0.75. The series resistors set Q 10 at f0.
+*
+* The turns ratio is near 1, not a step-up. The degenerated output gates load
+* each secondary with about 470 ohms differential at full drive, so a 1:2 ratio
+* would present about 25 ohms to the driver. With lp = 8n the driver sees about
+* 100 ohms across its drains, and the primary keeps enough loss at 0.5 GHz for
+* the driver's mu. Tuning is 0.22 pF across each primary and tap decoupling is
+* 3.8 pF at each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=6n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9
 + cpw=12u cpl=12u cgw=50u cgl=50u

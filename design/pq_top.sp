@@ -5,11 +5,14 @@
 .subckt pq_top RFIP RFIN RFOUT VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST
 
 * ------------------------------------------------------------------ input match
-* Series cap_cmim blocks DC from the pads. The shunt coil across the gates has
-* no DC current because both gates sit at VG_DRV.
+* Series cap_cmim blocks DC from the pads. The shunt coil across the gates is
+* centre-tapped, and its tap returns to VG_DRV through 100 ohms, which damps
+* the common mode and leaves the differential mode alone.
 XCIP   RFIP  INP  cap_cmim w=20u l=20u
 XCIN   RFIN  INN  cap_cmim w=20u l=20u
-XLIN   INP   INN  pq_coil  l=12.6n
+XLINP  INP   LMID pq_coil  l=6.3n
+XLINN  LMID  INN  pq_coil  l=6.3n
+XRCM   LMID  VG_DRV VSS rppd w=4u l=1.27u
 
 * ------------------------------------------------------------------ bias and feed
 XBIAS  VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST VG_DRV VG_OUT VREF IB_VREG
@@ -26,6 +29,16 @@ XSPLIT DP DN VD_DRV G1P G1N G2P G2N G3P G3N G4P G4N VG_OUT VSS pq_split
 
 * ------------------------------------------------------------------ output stage
 XOUT   G1P G1N G2P G2N G3P G3N G4P G4N PA_CLAMP VDD RFOUT VSS pq_out
+
+* ------------------------------------------------------------------ wire loads
+* Estimated wire capacitance to VSS, not extracted: pad runs of 150 um, gate
+* runs of 50 um and drain runs of 100 um to the interstage.
+CW_RFIP RFIP VSS 30f
+CW_RFIN RFIN VSS 30f
+CW_INP  INP  VSS 10f
+CW_INN  INN  VSS 10f
+CW_DP   DP   VSS 20f
+CW_DN   DN   VSS 20f
 
 * ------------------------------------------------------------------ supply decoupling
 * 206 pF
