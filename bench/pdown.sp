@@ -29,7 +29,8 @@ Vclk  clk   0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
 Vrst  rst_n 0 pwl(0 {vdd} 2n {vdd} 3n 0 12n 0 13n {vdd})
 Ven   en    0 0
 
-.model seq_in adc_bridge(in_low = {vdd / 2 - 0.005} in_high = {vdd / 2 + 0.005}
+* thresholds 2 uV apart, as in the wake bench
+.model seq_in adc_bridge(in_low = {vdd / 2 - 1u} in_high = {vdd / 2 + 1u}
 + rise_delay = 10p fall_delay = 10p)
 .model seq_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n
 + input_load = 1f)

@@ -80,7 +80,7 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - serious
      - pq_core gets a configuration of kind analog with locked limits of
        its own before drawing starts.
-     - pending (``pq_core:layout``)
+     - pending (``pq_core_layout``)
    * - R7
      - A separate output register put pa_en at 186.5 ns and READY before
        the envelope had settled.
@@ -119,7 +119,7 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
        pq_split and the loaded pq_comb.
      - ``bare_ua`` (one unit alone, schematic, typ): mu 0.086 at 0.5 GHz,
        which confirms the case; the core's configuration is not built yet,
-       and its pending row (``pq_core:layout``) holds the rule
+       and its pending row (``pq_core_layout``) holds the rule
    * - C2
      - With the bench's 50 ohm sources at the input, their conductance is
        inside the driver's measured two-port, so a high-impedance source

@@ -127,3 +127,16 @@ four-ports and the passivity test therefore take the impedance matrix from
 AC runs that inject 1 A at one port at a time with every other port open,
 and convert it to S. Shown by a scaling run of an RC network with 2 to 12
 ports.
+
+3.2 Double-clocked sequencer in the wake bench
+----------------------------------------------
+
+In the first wake run at the typical corner READY rose 157 ns after the EN
+edge, one cycle after pa_en, instead of four cycles after it, so READY came
+while the envelope was still 2.3 dB low. The adc_bridge that feeds CLK to
+pq_seq had its thresholds 10 mV apart. Between them it outputs X, and
+Icarus takes 0 to X to 1 as two rising edges. With the carrier running the
+analog steps are a few picoseconds, so the clock edges landed in the band
+and every gated flop counted twice. The thresholds are now 2 uV apart. A
+sequencer-only deck with 2 ps steps showed the fault with the 10 mV band
+(READY at 220.8 ns) and READY at 314.5 ns with the narrow one.
