@@ -3,10 +3,16 @@
 * vreg.sp   loop gain of pq_vreg, idle and full-drive load
 * ------------------------------------------------------------------------------
 
+.include $ROOT/design/pq_coil.sp
+.include $ROOT/design/pq_split.sp
+.include $ROOT/design/pq_comb.sp
+.include $ROOT/design/pq_out.sp
+
 * ------------------------------------------------------------ supply and bias
 Vsupply supply 0 {vdd}
 Lsupply supply supply_r 1n
 Rsupply supply_r vdd 0.2
+Lvss    vss 0 50p
 
 * IREF comes from a supply of its own, not from VDD
 Iref 0 iref dc 50u
@@ -23,32 +29,60 @@ Rpa_en    pa_en_s   pa_en   1k
 Rfast     fast_s    fast    1k
 
 * ------------------------------------------------------------ blocks
-Xbias vdd 0 iref bias_en drv_en pa_en fast vg_drv vg_out vref ib_vreg drv_on drv_clamp pa_clamp pq_bias
-Xvreg vdd 0 vref ib_vreg drv_on fb vout pq_vreg
+* The front end is wired as in pq_top, with the regulator's FB brought out
+* so that the loop can be broken. The driver behind pq_split and the output
+* stage set the real tap load and its quiescent current. RF is off, and the
+* input pads see their 50 ohm sources.
+Xbias vdd vss iref bias_en drv_en pa_en fast vg_drv vg_out vref ib_vreg drv_on drv_clamp pa_clamp pq_bias
+Xvreg vdd vss vref ib_vreg drv_on fb vout pq_vreg
+
+XCIP   rfip inp  cap_cmim w=18u l=18u
+XCIN   rfin inn  cap_cmim w=18u l=18u
+XLINP  inp  lmid pq_coil l=5.5n
+XLINN  lmid inn  pq_coil l=5.5n
+XRCM   lmid vg_drv vss rppd w=4u l=1.27u
+Rrfp   rfip 0 50
+Rrfn   rfin 0 50
+
+Xdrv   inp inn dp dn sp sn vg_drv drv_clamp vss pq_drv
+XLSP   sp vss pq_coil l=0.3n
+XLSN   sn vss pq_coil l=0.3n
+
+* the probe reads the current that the regulator delivers to the tap
+Vprobe vout tap 0
+Xsplit dp dn tap g1p g1n g2p g2n g3p g3n g4p g4n vg_out vss pq_split
+Xout   g1p g1n g2p g2n g3p g3n g4p g4n pa_clamp vdd rfout vss pq_out
+Rload  rfout 0 50
+XCDEC  vdd vss cap_cmim w=70u l=70u m=28
 
 * loop broken at FB, which is a gate and takes no current
 Lbreak vout fb 1
 Cinject inject fb 1
 Vinject inject 0 dc 0 ac 1
 
-* driver stand-in: pq_split's 40 pF tap capacitor and a DC sink
-* The sink fades out below 0.1 V, as a transistor would, so that Newton
-* iterations never drive VOUT far below ground.
-Xtap vout 0 cap_cmim w=81.65u l=81.65u m=4
-Vload load_set 0 dc 5m
-Bload vout 0 i = v(load_set) * tanh(v(vout) / 0.05)
-
-* output gate stand-in: 40 pF on VG_OUT
-Xvg_out vg_out 0 cap_cmim w=81.65u l=81.65u m=4
+* ------------------------------------------------------------ full-drive load
+* The driver's mean current at Psat on the psat bench, rounded up, by corner:
+* 26.5 mA at fast (1.32 V), 22.5 mA at slow (85 C) and 25 mA at typ and cold.
+* The sink adds the difference to the quiescent current at full drive. It
+* fades out below 0.1 V, as a transistor would, so that Newton iterations
+* never drive the tap far below ground.
+Bfull   full_set 0 v = (temper > 50) ? 22.5m : ((vdd > 1.25) ? 26.5m : 25m)
+Vextra  extra_set 0 dc 0
+Bextra  tap vss i = v(extra_set) * tanh(v(tap) / 0.05)
 
 .control
 set noaskquit
 
-* ------------------------------------------------------------ idle, 5 mA
+* ------------------------------------------------------------ idle
 op
 let vout_op = v(vout)
 let vref_op = v(vref)
-echo "vreg: idle operating point vout $&vout_op V, vref $&vref_op V"
+let idle_ma = i(vprobe) * 1e3
+let extra_value = v(full_set) - i(vprobe)
+set extra_text = "$&extra_value"
+set idle_text = "$&idle_ma"
+set vout_idle = "$&vout_op"
+echo "vreg: idle operating point vout $&vout_op V, vref $&vref_op V, load $&idle_ma mA"
 if (vout_op < 0.70) | (vout_op > 0.80) | (vref_op < 0.70) | (vref_op > 0.80)
   echo "vreg: operating point out of range at idle, no figure printed"
   quit
@@ -63,12 +97,14 @@ let pm_idle = 180 + ph_idle
 set pm_idle = "$&pm_idle"
 set f_idle = "$&f_idle"
 
-* ------------------------------------------------------------ full drive, 16 mA
-alter Vload dc = 16m
+* ------------------------------------------------------------ full drive
+alter Vextra dc = $extra_text
 op
 let vout_op = v(vout)
 let vref_op = v(vref)
-echo "vreg: full-drive operating point vout $&vout_op V, vref $&vref_op V"
+let full_ma = i(vprobe) * 1e3
+set full_text = "$&full_ma"
+echo "vreg: full-drive operating point vout $&vout_op V, vref $&vref_op V, load $&full_ma mA"
 if (vout_op < 0.70) | (vout_op > 0.80) | (vref_op < 0.70) | (vref_op > 0.80)
   echo "vreg: operating point out of range at full drive, no figure printed"
   quit
@@ -91,11 +127,14 @@ if $pm_load < $pm_idle
 end
 let ugf_idle = $f_idle / 1e6
 let ugf_load = $f_load / 1e6
+echo "load_idle_ma = $idle_text"
+echo "load_full_ma = $full_text"
 echo "ugf_idle_mhz = $&ugf_idle"
 echo "ugf_load_mhz = $&ugf_load"
 echo "pm_idle_deg = $pm_idle"
 echo "pm_load_deg = $pm_load"
 echo "pm_deg = $&pm"
+echo "vout_idle_v = $vout_idle"
 echo "vout_v = $vout_full"
 .endc
 .end

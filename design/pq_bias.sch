@@ -330,6 +330,27 @@ C {lab_pin.sym} 20 2830 0 1 {name=l223 lab=pfast}
 C {lab_pin.sym} -20 2860 0 0 {name=l224 lab=IREF}
 C {lab_pin.sym} 20 2890 0 1 {name=l225 lab=nx3}
 C {lab_pin.sym} 20 2860 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2860 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 1 {name=l400 lab=nx1}
+C {lab_pin.sym} 400 2860 0 0 {name=l401 lab=bias_n}
+C {lab_pin.sym} 440 2890 0 1 {name=l402 lab=VSS}
+C {lab_pin.sym} 440 2860 0 1 {name=l403 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2860 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2830 0 1 {name=l404 lab=nx2}
+C {lab_pin.sym} 820 2860 0 0 {name=l405 lab=bias_n}
+C {lab_pin.sym} 860 2890 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 860 2860 0 1 {name=l407 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2860 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2830 0 1 {name=l408 lab=nx4}
+C {lab_pin.sym} 1240 2860 0 0 {name=l409 lab=bias_n}
+C {lab_pin.sym} 1280 2890 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 1280 2860 0 1 {name=l411 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2860 0 0 {name=MNX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2830 0 1 {name=l412 lab=nx3}
+C {lab_pin.sym} 1660 2860 0 0 {name=l413 lab=bias_n}
+C {lab_pin.sym} 1700 2890 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 1700 2860 0 1 {name=l415 lab=VSS}
+T {hold the cascode sources at VSS in power-down. Left floating, they were pulled below VSS by the falling cascode gates, and the cascodes then saw VDD plus that dip} 480 2900 0 0 0.2 0.2 {}
 T {PMOS bias lines} -60 3010 0 0 0.4 0.4 {}
 L 4 -60 3050 2520 3050 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MPR0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -459,12 +480,12 @@ C {lab_pin.sym} 0 4190 0 1 {name=l310 lab=VSS}
 T {absorbs the error amplifier input charge} 60 4200 0 0 0.2 0.2 {}
 T {driver gate bias} -60 4310 0 0 0.4 0.4 {}
 L 4 -60 4350 2520 4350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPD l=0.5u w=26.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPD l=0.5u w=53.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 1 {name=l311 lab=VDD}
 C {lab_pin.sym} 20 4450 0 1 {name=l312 lab=vgd_s}
 C {lab_pin.sym} -20 4420 0 0 {name=l313 lab=pbias}
 C {lab_pin.sym} 20 4420 0 1 {name=l314 lab=VDD}
-T {83 uA} 60 4460 0 0 0.2 0.2 {}
+T {166 uA} 60 4460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 4420 0 0 {name=MPDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 4390 0 1 {name=l315 lab=vgd_s}
 C {lab_pin.sym} 440 4450 0 1 {name=l316 lab=VG_DRV}
@@ -476,12 +497,12 @@ C {lab_pin.sym} 820 4420 0 0 {name=l320 lab=drv_off}
 C {lab_pin.sym} 860 4450 0 1 {name=l321 lab=VSS}
 C {lab_pin.sym} 860 4420 0 1 {name=l322 lab=VSS}
 T {dumps the current while off, so MPD stays saturated} 900 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4420 0 0 {name=MRD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4420 0 0 {name=MRD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4390 0 1 {name=l323 lab=VG_DRV}
 C {lab_pin.sym} 1240 4420 0 0 {name=l324 lab=VG_DRV}
 C {lab_pin.sym} 1280 4450 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1280 4420 0 1 {name=l326 lab=VSS}
-T {replica 1:60 of a 60 um driver device} 1320 4460 0 0 0.2 0.2 {}
+T {replica, one 4 um finger of the driver at 40 uA/um. The finger width matches the driver, because the current a micrometre falls for narrower fingers} 1320 4460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4390 0 1 {name=l327 lab=VG_DRV}
 C {lab_pin.sym} 1660 4420 0 0 {name=l328 lab=drv_off}
@@ -507,12 +528,12 @@ C {lab_pin.sym} 820 4680 0 0 {name=l340 lab=pa_off}
 C {lab_pin.sym} 860 4710 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 860 4680 0 1 {name=l342 lab=VSS}
 T {dumps the current while off} 900 4720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4680 0 0 {name=MRO l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4680 0 0 {name=MRO l=0.45u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4650 0 1 {name=l343 lab=VG_OUT}
 C {lab_pin.sym} 1240 4680 0 0 {name=l344 lab=VG_OUT}
 C {lab_pin.sym} 1280 4710 0 1 {name=l345 lab=VSS}
 C {lab_pin.sym} 1280 4680 0 1 {name=l346 lab=VSS}
-T {replica 1:10 of a 400 um output device} 1320 4720 0 0 0.2 0.2 {}
+T {replica of the 480 um output device in 5 um fingers, 1:9.6. Sized for 2 mA a device at typ with the drains at VDD} 1320 4720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4680 0 0 {name=MNO0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4650 0 1 {name=l347 lab=VG_OUT}
 C {lab_pin.sym} 1660 4680 0 0 {name=l348 lab=PA_CLAMP}
@@ -532,7 +553,7 @@ C {lab_pin.sym} 440 4910 0 1 {name=l355 lab=vgf_s}
 C {lab_pin.sym} 440 4970 0 1 {name=l356 lab=vgf_d}
 C {lab_pin.sym} 400 4940 0 0 {name=l357 lab=fast_pa_n}
 C {lab_pin.sym} 440 4940 0 1 {name=l358 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4940 0 0 {name=MRF l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4940 0 0 {name=MRF l=0.45u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 4910 0 1 {name=l359 lab=vgf_d}
 C {lab_pin.sym} 820 4940 0 0 {name=l360 lab=vgf_d}
 C {lab_pin.sym} 860 4970 0 1 {name=l361 lab=VSS}

@@ -16,35 +16,35 @@ C {iopin.sym} 1000 -160 0 0 {name=p6 lab=SN}
 C {ipin.sym} -300 -200 0 0 {name=p7 lab=VG}
 C {ipin.sym} -300 -160 0 0 {name=p8 lab=CLAMP}
 C {iopin.sym} 1000 -100 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=SP}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=SN}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {5.3 mA each at VG, class AB at full drive} 140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 0 1 0 {name=R3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {160 um in 4 um fingers at 40 uA/um, class AB. A wide pair at low density gives the gm at a low VG, which keeps the peak Vgs within rating at cold} 140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 0 1 0 {name=R3 w=20e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -130 0 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -70 0 0 0 {name=l24 lab=GP}
-C {sg13g2_pr/rppd.sym} 250 100 1 0 {name=R4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 100 1 0 {name=R4 w=20e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 100 0 0 {name=l25 lab=INN}
 C {lab_pin.sym} 280 100 0 0 {name=l26 lab=GN}
-T {40 Ohm gate series damping, lifts mu above 5 GHz} -200 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 Ohm gate series damping lifts mu above 5 GHz, scaled with the device width} -200 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=CLAMP}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=CLAMP}
 C {lab_pin.sym} 420 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l16 lab=VSS}
-T {gate clamps, small so the gate load stays low} 140 240 0 0 0.2 0.2 {}
+T {gate clamps. With the carrier still on after a power-down they hold the gates within 0.1 V of VSS, so the clamps' own |Vgd| stays within rating} 140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=R1 w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 100 -170 0 0 {name=l18 lab=VG}

@@ -8,10 +8,10 @@
 * Series cap_cmim blocks DC from the pads. The shunt coil across the gates is
 * centre-tapped, and its tap returns to VG_DRV through 100 ohms, which damps
 * the common mode and leaves the differential mode alone.
-XCIP   RFIP  INP  cap_cmim w=20u l=20u
-XCIN   RFIN  INN  cap_cmim w=20u l=20u
-XLINP  INP   LMID pq_coil  l=6.3n
-XLINN  LMID  INN  pq_coil  l=6.3n
+XCIP   RFIP  INP  cap_cmim w=18u l=18u
+XCIN   RFIN  INN  cap_cmim w=18u l=18u
+XLINP  INP   LMID pq_coil  l=5.5n
+XLINN  LMID  INN  pq_coil  l=5.5n
 XRCM   LMID  VG_DRV VSS rppd w=4u l=1.27u
 
 * ------------------------------------------------------------------ bias and feed

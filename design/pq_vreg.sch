@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 20 1330 0 1 {name=l82 lab=VOUT}
 C {lab_pin.sym} -20 1300 0 0 {name=l83 lab=gate}
 C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VDD}
-T {16 mA at 0.33 V, slow and cold} 60 1340 0 0 0.2 0.2 {}
+T {25 mA at 0.35 V at cold (22.5 mA at slow), the driver's mean current at Psat} 60 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=CC model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 1 {name=l85 lab=cc}
 C {lab_pin.sym} 420 1330 0 1 {name=l86 lab=gate}

@@ -115,10 +115,51 @@ VOUT rose to 1.13 V when every enable fell at once, because the driver's
 current stopped within 50 ps. DRV_CLAMP now closes over 6 to 10 ns and the
 pass gate's pull-up is stronger. Shown by the enable-sequence transient.
 
-3 Measurement
+3 Driver and interstage
+=======================
+
+3.1 Interstage step-up
+----------------------
+
+With the real output stage behind it, a 1:2 interstage showed the driver
+about 24 ohm. The plan took the output gates as pure capacitance, but the
+0.5 nH source coils make each gate look like about 235 ohm in parallel
+with 0.83 pF, so a step-up of 2 loads the driver four times harder. The
+interstage is now near 1:1 (primary 8 nH, secondary 6 nH), which shows the
+driver about 100 ohm differential. Shown by AC runs of pq_split into the
+output stage.
+
+3.2 Driver mu at 0.5 GHz
+------------------------
+
+With a 6 nH primary the driver's differential mu was 1.048 at 0.5 GHz,
+because the primaries nearly short the drains there. A primary of 8 nH or
+more gives 1.066. Shown by the driver's in-place mu run.
+
+3.3 Driver mu above 4 GHz
+-------------------------
+
+Differential mu was 1.038 at 10 GHz and common-mode mu 1.043 at 4.4 GHz,
+because the networks at the driver's gates and drains are nearly lossless
+there. 40 ohm gate resistors, an rppd and cap_cmim snubber across the
+drains and a 100 ohm rppd in the input coil's centre tap bring both above
+1.063 at every corner, for about 0.9 dB of gain. Shown by the driver's
+in-place mu runs.
+
+3.4 Driver gate stress and current
+----------------------------------
+
+At 0 dBm the driver's gate reached |Vgs| of 1.503, 1.529 and 1.558 V at
+the typical, slow and cold corners, past the 1.5 V rating, and the driver
+drew 18 to 22 mA against a budget of 16 mA. VG_DRV sat at 0.79 to 0.85 V
+because the replica in pq_bias had one 1 um finger while the driver has
+4 um fingers, so it ran at a higher current density than meant. Shown by
+the psat bench at each corner.
+
+4 Measurement
 =============
 
-3.1 Multi-port S-parameters
+4.1 Multi-port S-parameters
 ---------------------------
 
 ngspice's .sp analysis took 8.4 s with eight ports and had not finished
@@ -128,7 +169,7 @@ AC runs that inject 1 A at one port at a time with every other port open,
 and convert it to S. Shown by a scaling run of an RC network with 2 to 12
 ports.
 
-3.2 Double-clocked sequencer in the wake bench
+4.2 Double-clocked sequencer in the wake bench
 ----------------------------------------------
 
 In the first wake run at the typical corner READY rose 157 ns after the EN
