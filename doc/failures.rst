@@ -153,8 +153,48 @@ At 0 dBm the driver's gate reached |Vgs| of 1.503, 1.529 and 1.558 V at
 the typical, slow and cold corners, past the 1.5 V rating, and the driver
 drew 18 to 22 mA against a budget of 16 mA. VG_DRV sat at 0.79 to 0.85 V
 because the replica in pq_bias had one 1 um finger while the driver has
-4 um fingers, so it ran at a higher current density than meant. Shown by
-the psat bench at each corner.
+4 um fingers, and a 1 um finger carries about 20 % less current a
+micrometre, so the driver ran at a higher density than meant. The driver
+is now 160 um at 40 uA/um from a replica with one 4 um finger, which gives
+about the same gm at a gate bias of 0.63 to 0.72 V and a peak |Vgs| of
+1.21 to 1.36 V. Shown by the psat bench at each corner, before and after.
+
+3.5 Interstage tuning under drive
+---------------------------------
+
+Smaller interstage tuning capacitors raised the small-signal gain at the
+slow corner but cut Psat there by 0.3 to 0.6 dB, because the interstage
+resonance moves up under drive. The small-signal peak is kept near
+2.33 GHz. Shown by gain sweeps and psat runs at the slow corner.
+
+3.6 Driver drain at the fast corner
+-----------------------------------
+
+With an 8 nH to 6 nH interstage the wide driver bottomed out (valley about
+0.02 V) and its drain peaked at 1.501 V in steady state and 1.56 V at the
+start of drive. A 7 nH secondary loads it harder, which lifted the valley
+to 0.054 V, cut the peak to 1.38 V (1.44 V at the start) and raised Psat at
+the slow corner from 12.76 to 13.11 dBm. Shown by psat runs at fast and
+slow.
+
+3.7 Stress after a power-down from Psat
+---------------------------------------
+
+Two devices broke their rating in the power-down tail at the fast corner.
+The driver's gate clamps (4 um) left 0.25 V of carrier on the gates while
+VDD overshot, giving 1.549 V of |Vgd|; they are now 16 um, which leaves
+0.09 V. The reference cascode MNC1 saw 1.536 V of |Vds| because its source
+node floated and was pulled to -0.2 V as IREF fell; pull-downs MNX1 to MNX4
+now hold the cascode nodes. Shown by psat runs at the fast corner.
+
+3.8 Supply overshoot at the drop of every enable
+------------------------------------------------
+
+At the fast corner the supply current falls from 103 to 9 mA within 2 ns
+when every enable drops, because the regulator's pass device shuts in
+about 1 ns and takes the drive with it, so the 5 ns ramp of PA_CLAMP does
+not set the edge. VDD peaks at 1.417 V, inside the lv rating, so nothing
+was changed. Shown by a psat run at the fast corner.
 
 4 Measurement
 =============
