@@ -14,9 +14,8 @@ wake: EN edge to settled envelope with the sequencer acting
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param tclk    = 31.25n
 
-* 2930 cycles at reltol 1e-4 took over 30 minutes. At 3e-3 a 60-cycle psat
-* run gave Pout 0.1 dB lower than at 1e-4 in a fifth of the time, which is
-* close enough for a 0.5 dB settling band.
+* At reltol 3e-3 a 60-cycle psat run gave Pout 0.1 dB lower than at 1e-4
+* in a fifth of the time, which is close enough for a 0.5 dB settling band.
 .option reltol=3e-3 klu
 
 * ---------------------------------------------------------------- supply
@@ -74,16 +73,20 @@ set num_threads=1
 let f0 = 2.44e9
 let period = 1 / f0
 
-* 2930 carrier cycles, 1.2 us
-let t_stop = 2930 * period
+* The run ends 100 carrier cycles after EN + 300 ns. Its last 50 cycles give
+* the final amplitude, and drift_db compares that with the envelope at
+* EN + 300 ns.
+let t_en = 2 * 31.25e-9 + 1.5e-9
+let n_stop = floor((t_en + 300e-9) * f0) + 100
+let t_stop = n_stop * period
 let t_step = period / 40
 save v(rfout) v(en) v(ready) v(bias_en) v(pa_en) vsup#branch
 tran $&t_step $&t_stop 0 $&t_step
 write wake.raw v(rfout) v(en) v(ready)
 
 * output power over the last 20 cycles
-let t_from = 2910 * period
-let t_to = 2930 * period
+let t_from = (n_stop - 20) * period
+let t_to = t_stop
 let wt = 2 * pi * f0 * time
 let out_cos = v(rfout) * cos(wt)
 let out_sin = v(rfout) * sin(wt)
@@ -92,6 +95,7 @@ meas tran out_s integ out_sin from=$&t_from to=$&t_to
 let window = t_to - t_from
 let p_out = ((2 * out_c / window)^2 + (2 * out_s / window)^2) / (2 * 50)
 let pout_dbm = 10 * log10(p_out / 1e-3)
+echo "wake run: $&n_stop carrier cycles"
 echo "pout_dbm = $&pout_dbm"
 .endc
 .end
