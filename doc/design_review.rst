@@ -118,8 +118,9 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
        measurement: the extracted core inside the specified coils,
        pq_split and the loaded pq_comb.
      - ``bare_ua`` (one unit alone, schematic, typ): mu 0.086 at 0.5 GHz,
-       which confirms the case; the core's configuration is not built yet,
-       and its pending row (``pq_core_layout``) holds the rule
+       which confirms the case. The locked row core_mu of the core's own
+       limits is the in-place measurement. The core's configuration is not
+       built yet, and its pending row (``pq_core_layout``) holds the rule
    * - C2
      - With the bench's 50 ohm sources at the input, their conductance is
        inside the driver's measured two-port, so a high-impedance source
@@ -127,4 +128,8 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - serious
      - The ``mu`` bench leaves the RF sources off, so that only the
        macro's own input match loads the driver's gates.
-     - ``mu`` (mu_drv_dm, mu_drv_cm)
+     - ``mu`` (mu_drv_dm, mu_drv_cm). At the fast corner (schematic,
+       ``signoff sim`` of mu with and without 50 ohm at RFIP and RFIN) the
+       degenerated driver gives 1.065 (dm, 0.5 GHz) and 1.067 (cm, 3.5 GHz)
+       either way. Without degeneration the sources raise dm from 0.755 to
+       1.037, so they would have hidden an unstable driver there

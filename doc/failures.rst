@@ -221,3 +221,47 @@ analog steps are a few picoseconds, so the clock edges landed in the band
 and every gated flop counted twice. The thresholds are now 2 uV apart. A
 sequencer-only deck with 2 ps steps showed the fault with the 10 mV band
 (READY at 220.8 ns) and READY at 314.5 ns with the narrow one.
+
+4.3 Wake run length
+-------------------
+
+The four wake runs of 2,930 carrier cycles (1.2 us) took about 38 minutes
+each, which held CI at 46 minutes against its aim of 30. The envelope has
+settled long before the end, so each run now ends 100 cycles after
+EN + 300 ns (988 cycles) and the settling band, Pout and drift_db are
+judged on that window. The table compares the two lengths, each one
+``signoff sim`` of wake on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles
+     - t_settle_ns
+     - pout_dbm
+     - drift_db
+     - CPU time
+   * - typ
+     - 2,930
+     - 132.11
+     - 15.429
+     - -0.001
+     - 38.2 min
+   * - typ
+     - 988
+     - 132.11
+     - 15.429
+     - -0.001
+     - 10.2 min
+   * - slow
+     - 2,930
+     - 134.57
+     - 13.128
+     - 0.000
+     - 37.2 min
+   * - slow
+     - 988
+     - 134.57
+     - 13.128
+     - 0.000
+     - 10.6 min
