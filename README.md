@@ -28,7 +28,35 @@ order.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/pewter_quad.toml` in the
+CI run of 2026-12-21 (`.ci/run` on a clean clone), at the four corners
+named below the table. Every figure is from the schematic view, with
+every analog block as transistors. The specification sets Psat, PAE, gain
+and the output units' mu on the extracted core, which is not drawn yet, so
+those rows are judged on its schematic until then (`signoff/pending`).
+
+| Figure | Limit | typ | slow | cold | fast | View |
+|---|---|---|---|---|---|---|
+| Psat at 2.44 GHz (dBm) | at least 12 | 15.42 | 13.11 | 14.99 | 16.95 | schematic |
+| PAE at Psat (%) | at least 20 | 31.3 | 24.2 | 31.1 | 35.6 | schematic |
+| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 21.36 | 19.35 | 20.79 | 22.65 | schematic |
+| Supply current at Psat (mA) | at most 145 at typ | 90.0 | | | | schematic |
+| Stress margin, whole psat run (V) | at least 0 | 0.120 | 0.118 | 0.080 | 0.055 | schematic |
+| Edwards mu, driver, differential | at least 1.05 | 1.066 | 1.066 | 1.066 | 1.065 | schematic |
+| Edwards mu, driver, common mode | at least 1.05 | 1.065 | 1.064 | 1.064 | 1.067 | schematic |
+| Edwards mu, output units, differential | at least 1.05 | 1.105 | 1.105 | 1.107 | 1.107 | schematic |
+| Edwards mu, output units, common mode | at least 1.05 | 1.114 | 1.119 | 1.113 | 1.108 | schematic |
+| Regulator phase margin (deg) | at least 45 | 81.1 | 86.1 | 86.0 | 76.7 | schematic |
+| EN edge to envelope within 0.5 dB (ns) | at most 300 | 132.1 | 134.6 | 134.2 | 130.5 | schematic, pq_seq in d_cosim |
+| Pout after wake-up (dBm) | at least 12 | 15.43 | 13.13 | 14.99 | 16.95 | schematic, pq_seq in d_cosim |
+| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 2.14 | schematic, without pq_seq's idle current |
+
+The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
+85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
+-40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
+15.33 and 15.52 dBm. The stretch goal is met at typ (15.42 dBm at 31.3 %).
+The model's agreement, the sequencer's bench and its flow are not built
+yet and stand in `signoff/pending`, which CI prints after the sign-off.
 
 ## Use
 
