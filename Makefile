@@ -12,16 +12,19 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 SEQUENCER  := build/seq/pq_seq
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_MAG   := build/layout/pq_core.mag
+FOLDED     := build/extracted/pq_core_folded.spice
 
 # signoff sim conditions from TEMP and VDD
 comma := ,
 AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
 ATARG := $(if $(AT),--at $(subst $() $(),$(comma),$(AT)))
 
-.PHONY: all build netlists sequencer mu wake pout gain psat pdown vreg layout model test clean
+.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg layout model test clean
 all: build
 
-build: netlists sequencer
+build: netlists sequencer folded
 
 # ---------------------------------------------------------------- netlists
 
@@ -45,12 +48,33 @@ $(SEQUENCER): rtl/pq_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# ---------------------------------------------------------------- core layout
+
+folded: $(FOLDED)
+
+$(CORE_MAG): layout/pq_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pq_core.tcl > $(@D)/pq_core.log 2>&1
+
+build/extracted/pq_core.spice: $(CORE_MAG) build/netlist/pq_core.spice build/netlist/pq_ua.spice signoff/pq_core.toml
+	signoff extract -D folded= signoff/pq_core.toml pq_core
+
+$(FOLDED): build/extracted/pq_core.spice build/netlist/pq_core.spice tools/fold.tcl
+	tclsh tools/fold.tcl $< build/netlist/pq_core.spice $@
+
+doc/pq_core_layout.png: build/extracted/pq_core.spice layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/extracted/pq_core.gds \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 900
+
+layout: build doc/pq_core_layout.png
+	signoff run signoff/pq_core.toml
+
 # ---------------------------------------------------------------- user runs
 
 mu wake pout gain psat pdown vreg: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG)
 
-layout model:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # ---------------------------------------------------------------- tests
