@@ -75,8 +75,10 @@ Run the tests and the sign-off (what CI runs through `.ci/run`):
 
 Other runs: `make mu CORNER=slow` (S-parameters from 0.5 to 10 GHz and
 the mu and MSG table), `make wake TEMP=-40` (enable edge to settled
-envelope with the sequencer in d_cosim). `make layout` and `make model` are
-not built yet and stop with an error.
+envelope with the sequencer in d_cosim), `make layout` (Magic draws the
+output-stage core, which is then checked for DRC and LVS, extracted, and
+plotted in doc/pq_core_layout.png). `make model` is not built yet and stops
+with an error.
 
 ## Files
 
@@ -85,7 +87,8 @@ not built yet and stop with an error.
 | design/ | xschem leaves (pq_bias, pq_vreg, pq_drv, pq_ua, pq_core) and SPICE levels (pq_coil, pq_split, pq_comb, pq_out, pq_top) |
 | rtl/ | pq_seq, the wake-up sequencer |
 | bench/ | ngspice benches for the sign-off rows and the user runs |
-| tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity |
+| layout/ | the Magic script of the output-stage core and its plot |
+| tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, the folding of the extracted core |
 | tests/ | tcltest cases; own inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review findings and design failure notes |
