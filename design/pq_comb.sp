@@ -52,6 +52,6 @@ KPB LPB LS  {ks}
 * primary tuning, 0.50 pF across the drains
 * The 4 ohm in series damps the drains above the band, where the tuning is
 * otherwise nearly lossless, and costs little at 2.44 GHz.
-XCT P  PC cap_cmim w=18.2u l=18.2u m=1
+XCT P  PC cap_cmim w=15.8u l=15.8u m=1
 XRCT PC N VSS rppd w=50u l=0.5u m=1 b=0
 .ends pq_comb_section

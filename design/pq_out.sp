@@ -43,16 +43,9 @@ XCOMB D1P D1N D2P D2N D3P D3N D4P D4N VDD RFOUT VSS pq_comb
 
 * ------------------------------------------------------------------ wire loads
 
-* Estimated wire capacitance to VSS, not extracted, for gate runs of about
-* 100 um to the core's centre and drain runs of about 150 um of TopMetal1.
-CW_G1P G1P VSS 15f
-CW_G1N G1N VSS 15f
-CW_G2P G2P VSS 15f
-CW_G2N G2N VSS 15f
-CW_G3P G3P VSS 15f
-CW_G3N G3N VSS 15f
-CW_G4P G4P VSS 15f
-CW_G4N G4N VSS 15f
+* Estimated wire capacitance to VSS of the drain runs, about 150 um of
+* TopMetal1 from the core's edge to each combiner primary, and of RFOUT. The
+* gate wiring lies inside the core and comes with its extraction.
 CW_D1P D1P VSS 25f
 CW_D1N D1N VSS 25f
 CW_D2P D2P VSS 25f

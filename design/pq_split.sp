@@ -20,7 +20,7 @@
 * there. Tap decoupling is 3.8 pF at each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=7n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9
-+ cpw=9u  cpl=9u  cgw=50u cgl=50u
++ cpw=8u  cpl=8u  cgw=50u cgl=50u
 
 LPA   DP  pa  {lp/(2*(1+kh))}
 RPA   pa  VD  {3.14159265*f0*lp/q}
