@@ -18,7 +18,7 @@ comma := ,
 AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
 ATARG := $(if $(AT),--at $(subst $() $(),$(comma),$(AT)))
 
-.PHONY: all build netlists sequencer mu wake pout gain psat pdown vreg layout model test clean
+.PHONY: all build netlists sequencer mu wake pout gain psat pdown vreg kick layout model test clean
 all: build
 
 build: netlists sequencer
@@ -47,7 +47,7 @@ $(SEQUENCER): rtl/pq_seq.sv
 
 # ---------------------------------------------------------------- user runs
 
-mu wake pout gain psat pdown vreg: build
+mu wake pout gain psat pdown vreg kick: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG)
 
 layout model:

@@ -10,6 +10,7 @@ foreach {name file} {
     pq::envelope   envelope.tcl
     pq::stress     stress.tcl
     pq::passivity  passivity.tcl
+    pq::ring       ring.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
