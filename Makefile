@@ -21,7 +21,7 @@ comma := ,
 AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
 ATARG := $(if $(AT),--at $(subst $() $(),$(comma),$(AT)))
 
-.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg layout model test clean
+.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg kick layout model test clean
 all: build
 
 build: netlists sequencer folded
@@ -71,7 +71,7 @@ layout: build doc/pq_core_layout.png
 
 # ---------------------------------------------------------------- user runs
 
-mu wake pout gain psat pdown vreg: build
+mu wake pout gain psat pdown vreg kick: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG)
 
 model:

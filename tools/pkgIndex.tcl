@@ -11,6 +11,7 @@ foreach {name file} {
     pq::stress     stress.tcl
     pq::passivity  passivity.tcl
     pq::fold       fold.tcl
+    pq::ring       ring.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
