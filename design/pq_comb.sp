@@ -49,9 +49,11 @@ KPP LPA LPB {kh}
 KPA LPA LS  {ks}
 KPB LPB LS  {ks}
 
-* primary tuning, 0.50 pF across the drains
-* The 4 ohm in series damps the drains above the band, where the tuning is
-* otherwise nearly lossless, and costs little at 2.44 GHz.
+* primary tuning, 0.38 pF across the drains
+* Set for the extracted core, whose drain wiring adds about 0.2 pF a drain.
+* The 9.7 ohm in series damps the drains above the band, where the tuning is
+* otherwise nearly lossless. It holds the output units' mu_dm at 10 GHz at
+* the fast corner, and costs about 0.2 dB of Psat at the slow corner.
 XCT P  PC cap_cmim w=15.8u l=15.8u m=1
-XRCT PC N VSS rppd w=50u l=0.5u m=1 b=0
+XRCT PC N VSS rppd w=50u l=1.6u m=1 b=0
 .ends pq_comb_section

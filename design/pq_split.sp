@@ -14,10 +14,11 @@
 * would present about 25 ohms to the driver. With lp = 8n and ls = 7n the
 * driver's drains swing down to about 60 mV at full drive at every corner, and
 * the output gates get the swing that Psat at the slow corner needs. The
-* primary keeps enough loss at 0.5 GHz for the driver's mu. Tuning is 0.12 pF
-* across each primary. It puts the small-signal peak near 2.33 GHz, below the
-* band, because the resonance rises under drive and Psat at 2.44 GHz needs it
-* there. Tap decoupling is 3.8 pF at each secondary.
+* primary keeps enough loss at 0.5 GHz for the driver's mu. Tuning is 0.10 pF
+* across each primary, set for the extracted core's gate wiring. It puts the
+* small-signal peak near 2.36 GHz, below the band, because the resonance rises
+* under drive and Psat at 2.44 GHz needs it there. Tap decoupling is 3.8 pF at
+* each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=7n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9
 + cpw=8u  cpl=8u  cgw=50u cgl=50u
