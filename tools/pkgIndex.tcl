@@ -10,6 +10,8 @@ foreach {name file} {
     pq::envelope   envelope.tcl
     pq::stress     stress.tcl
     pq::passivity  passivity.tcl
+    pq::mu         mu.tcl
+    pq::netlist    netlist.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -1,0 +1,165 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# mu_bench.tcl   mu bench on the supplied and the schematic core
+# ------------------------------------------------------------------------------
+
+# signoff replaces a plain deck's own copy of a configured cell, so a plain
+# deck cannot hold the schematic core once pq_core has a layout. This bench
+# runs two decks at each corner instead: bench/mu.sp on the cells that
+# signoff supplies, and bench/core_mu.sp on the schematic core renamed
+# pq_core_sch, for the rows that name the schematic.
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require pq::mu
+package require pq::netlist
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "mu_bench.tcl: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "mu_bench.tcl: $name unset; run it through signoff"
+        exit 2
+    }
+}
+puts "mu at $env(SIGNOFF_CORNER): $env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $env(SIGNOFF_TEMP) C"
+
+# ---------------------------------------------------------------- decks
+
+# A deck from a bench file: its title line, the lines given, then the rest
+# with $ROOT set and the named includes swapped for others.
+proc assemble {bench lines swaps} {
+    global root
+    set body [lassign [split [slurp [file join $root $bench]] "\n"] title]
+    set deck [list $title {*}$lines]
+    set swapped 0
+    foreach line $body {
+        set line [string map [list {$ROOT} $root] $line]
+        foreach {old new} $swaps {
+            if {[string trim $line] eq ".include [string map [list {$ROOT} $root] $old]"} {
+                set line ".include $new"
+                incr swapped
+            }
+        }
+        lappend deck $line
+    }
+    if {$swapped != [llength $swaps] / 2} {
+        fail "$bench: not every include to swap was found"
+    }
+    join $deck "\n"
+}
+
+set supplied  [file join $env(SIGNOFF_DIR) supplied]
+set schematic [file join $env(SIGNOFF_DIR) schematic]
+file mkdir $supplied $schematic
+
+# core that signoff supplies
+set netlist [slurp $env(SIGNOFF_NETLIST)]
+set supplied_header [::pq::netlist::header $netlist pq_core]
+if {$supplied_header eq ""} {
+    fail "$env(SIGNOFF_NETLIST) defines no pq_core"
+}
+spit [file join $supplied mu.sp] [assemble bench/mu.sp \
+    [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] {}]
+
+# schematic core under its own names
+lassign [::pq::netlist::rename [slurp [file join $root build/netlist/pq_core.spice]] \
+    {pq_core pq_core_sch pq_ua pq_ua_sch}] core count
+set schematic_header [::pq::netlist::header $core pq_core_sch]
+if {$schematic_header eq "" || [::pq::netlist::header $core pq_ua_sch] eq ""} {
+    fail "build/netlist/pq_core.spice: no pq_core or pq_ua to rename"
+}
+spit [file join $schematic pq_core_sch.spice] $core
+lassign [::pq::netlist::rename [slurp [file join $root design/pq_out.sp]] {pq_core pq_core_sch}] out count
+if {$count == 0} {
+    fail "design/pq_out.sp: no instance of pq_core"
+}
+spit [file join $schematic pq_out_sch.sp] $out
+spit [file join $schematic core_mu.sp] [assemble bench/core_mu.sp \
+    [list ".include $env(SIGNOFF_HEADER)" ".include [file join $schematic pq_core_sch.spice]"] \
+    [list {$ROOT/design/pq_out.sp} [file join $schematic pq_out_sch.sp]]]
+
+puts "supplied  core: $supplied_header"
+puts "schematic core: $schematic_header"
+
+# pq_out instantiates the core by position.
+if {[::pq::netlist::ports $supplied_header] ne [::pq::netlist::ports $schematic_header]} {
+    fail "the supplied pq_core's ports differ from the schematic's"
+}
+
+# ---------------------------------------------------------------- runs
+
+# Each deck runs in a folder of its own, one after the other, on one
+# thread. ngspice's batch mode can carry on past a failed analysis, so its
+# log is read for errors as well as its exit status.
+proc simulate {folder deck} {
+    foreach old [glob -nocomplain -directory $folder *.raw *.s4p] {
+        file delete $old
+    }
+    set log [file join $folder [file rootname $deck].log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
+        fail "$folder/$deck: ngspice failed ($message); see $log"
+    }
+    set errors [regexp -all -inline -nocase -line {^.*(?:\merror\M|aborted|singular matrix|timestep too small).*$} [slurp $log]]
+    if {[llength $errors]} {
+        fail "$folder/$deck: [lindex $errors 0]; see $log"
+    }
+}
+
+simulate $supplied mu.sp
+simulate $schematic core_mu.sp
+
+# ---------------------------------------------------------------- figures
+
+if {[catch {
+    set tables [dict create]
+    foreach run {deg nodeg} {
+        dict set tables $run [::pq::mu::measure $supplied $run [dict keys $::pq::mu::units]]
+        dict for {name result} [dict get $tables $run] {
+            puts "supplied  [::pq::mu::line $name $run $result]"
+        }
+    }
+    set reference [::pq::mu::measure $schematic deg $::pq::mu::outputs]
+    dict for {name result} $reference {
+        puts "schematic [::pq::mu::line $name deg $result]"
+    }
+} message]} {
+    fail "measurement: $message"
+}
+
+foreach {run suffix} {deg "" nodeg _nodeg} {
+    set table [dict get $tables $run]
+    puts [format "drv_dm_min%s = %.4f" $suffix [dict get $table drv dm_min]]
+    puts [format "drv_cm_min%s = %.4f" $suffix [dict get $table drv cm_min]]
+    puts [format "drv_msg%s_db = %.3f" $suffix [dict get $table drv msg_db]]
+    puts [format "out_msg%s_db = %.3f" $suffix [::pq::mu::lowest $table msg_db]]
+}
+set table [dict get $tables deg]
+puts [format "out_dm_min = %.4f" [::pq::mu::lowest $table dm_min]]
+puts [format "out_cm_min = %.4f" [::pq::mu::lowest $table cm_min]]
+puts [format "out_dm_min_sch = %.4f" [::pq::mu::lowest $reference dm_min]]
+puts [format "out_cm_min_sch = %.4f" [::pq::mu::lowest $reference cm_min]]
+set table [dict get $tables nodeg]
+puts [format "out_dm_min_nodeg = %.4f" [::pq::mu::lowest $table dm_min]]
+puts [format "out_cm_min_nodeg = %.4f" [::pq::mu::lowest $table cm_min]]

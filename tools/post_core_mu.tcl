@@ -1,0 +1,29 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# post_core_mu.tcl   lowest in-place mu of the output units
+# ------------------------------------------------------------------------------
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require pq::mu
+
+set folder [lindex $argv 0]
+if {$folder eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "post_core_mu.tcl: no folder given and SIGNOFF_DIR unset"
+        exit 2
+    }
+    set folder $env(SIGNOFF_DIR)
+}
+
+set figures [::pq::mu::measure $folder deg $::pq::mu::outputs]
+foreach name $::pq::mu::outputs {
+    puts [::pq::mu::line $name deg [dict get $figures $name]]
+}
+
+# ---------------------------------------------------------------- figures
+
+set dm [::pq::mu::lowest $figures dm_min]
+set cm [::pq::mu::lowest $figures cm_min]
+puts [format "dm_min = %.4f" $dm]
+puts [format "cm_min = %.4f" $cm]
+puts [format "mu_min = %.4f" [expr {min($dm, $cm)}]]

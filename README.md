@@ -86,6 +86,6 @@ not built yet and stop with an error.
 | rtl/ | pq_seq, the wake-up sequencer |
 | bench/ | ngspice benches for the sign-off rows and the user runs |
 | tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity |
-| tests/ | tcltest cases; own inputs in tests/cases |
+| tests/ | tcltest cases; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review findings and design failure notes |
