@@ -12,6 +12,8 @@ foreach {name file} {
     pq::passivity  passivity.tcl
     pq::fold       fold.tcl
     pq::ring       ring.tcl
+    pq::mu         mu.tcl
+    pq::netlist    netlist.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -88,7 +88,7 @@ with an error.
 | rtl/ | pq_seq, the wake-up sequencer |
 | bench/ | ngspice benches for the sign-off rows and the user runs |
 | layout/ | the Magic script of the output-stage core and its plot |
-| tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, the folding of the extracted core |
-| tests/ | tcltest cases; own inputs in tests/cases |
+| tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, ring-down, the folding of the extracted core |
+| tests/ | tcltest cases; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review findings and design failure notes |
