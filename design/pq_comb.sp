@@ -50,10 +50,16 @@ KPA LPA LS  {ks}
 KPB LPB LS  {ks}
 
 * primary tuning, 0.38 pF across the drains
-* Set for the extracted core, whose drain wiring adds about 0.2 pF a drain.
-* The 9.7 ohm in series damps the drains above the band, where the tuning is
-* otherwise nearly lossless. It holds the output units' mu_dm at 10 GHz at
-* the fast corner, and costs about 0.2 dB of Psat at the slow corner.
-XCT P  PC cap_cmim w=15.8u l=15.8u m=1
-XRCT PC N VSS rppd w=50u l=1.6u m=1 b=0
+* Two legs of 0.76 pF meet at CM, which sees 49 ohm to VSS. The legs tune
+* the drains in series, and in common mode the drains see the 49 ohm. Without
+* it the common mode of the drains is nearly lossless at 10 GHz, and the
+* output units' mu_cm fell to 0.96 at the fast corner on the finger-by-finger
+* extraction. The 4.8 ohm in each leg damps the differential mode above the
+* band, where it holds mu_dm at 10 GHz. Both cost about 0.1 dB of Psat at the
+* slow corner.
+XCTP P   PC  cap_cmim w=22.4u l=22.4u m=1          ; 0.76 pF, half the tuning each
+XRTP PC  CM  VSS rppd w=50u l=0.66u m=1 b=0        ; 4.8 ohm
+XCTN N   NC  cap_cmim w=22.4u l=22.4u m=1
+XRTN NC  CM  VSS rppd w=50u l=0.66u m=1 b=0
+XRCM CM  VSS VSS rppd w=10u l=1.6u m=1 b=0         ; 49 ohm, common-mode damping
 .ends pq_comb_section
