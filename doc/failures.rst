@@ -265,3 +265,106 @@ judged on that window. The table compares the two lengths, each one
      - 13.128
      - 0.000
      - 10.6 min
+
+5 Drawn core
+============
+
+5.1 Contact bars and Metal1 ends between units
+----------------------------------------------
+
+The first drawing failed CntB.a1, CntB.b, CntB.b2 and M1.c1 where the
+substrate rings of neighbouring units overlapped and their contact arrays
+merged into bars. The rings now touch without overlapping, and their
+contacts are drawn as 0.16 um strips, as the kit's PCells draw them. Shown
+by the DRC of ``make layout``.
+
+5.2 Substrate ties too far from the devices
+-------------------------------------------
+
+LU.b failed because the only ties were in each unit's ring, more than
+20 um from the middle of the device row. A tie row now runs just above the
+devices. Shown by the DRC of ``make layout``.
+
+5.3 TopVia1 enclosure
+---------------------
+
+TV1.d failed where TopVia1 reached the edge of its TopMetal1 stub. The via
+is inset by 0.45 um. Shown by the DRC of ``make layout``.
+
+5.4 Stale cells in the drawing
+------------------------------
+
+Magic read the previous run's unit cell from build/layout and drew over
+it, so a redrawn copy of the core held each unit twice. The script deletes
+the old .mag files before it draws. The planted gate-contact fault also
+failed to build at first, because ``signoff extract`` writes no netlist
+when the match fails, so the fault's build only redraws. Shown by
+``signoff extract`` on a copy with the fault patched in.
+
+5.5 Interstage and combiner tuning on the extracted core
+---------------------------------------------------------
+
+The folded extraction adds 129 to 133 fF of wiring on each output gate and
+190 to 225 fF on each drain, where the schematic had estimates of 15 and
+25 fF. At the typical corner, 0.75 V on the gates and the drains at AC
+ground, the gate capacitance of one output device reads 754 fF on the
+schematic, 831 fF on the folded extraction and 839 fF on Magic's
+finger-by-finger extraction (an AC run of the core alone). The gain at
+the slow corner fell from 19.40 to 18.45 dB, and a sweep from 1.8 to
+3.2 GHz put the drain side's peak at 2.14 GHz against 2.25 GHz on the
+schematic. The combiner's primary tuning went from 0.50 to 0.38 pF and
+the interstage's from 0.12 to 0.10 pF, which brought both peaks back
+(2.36 and 2.26 GHz) and the gain at slow to 19.56 dB. The gate wire
+estimates left pq_out, because the extraction now holds that wiring.
+Shown by ``signoff sim`` of gain at the slow corner on both views, and the
+sweep on copies of its deck.
+
+5.6 Differential-mode mu at 10 GHz on the extracted core
+--------------------------------------------------------
+
+With that tuning, the output units' mu_dm on the folded extraction was
+1.041 at 10 GHz at the fast corner (1.047 with the old tuning, so the
+extraction and not the retune caused it). The drain wiring adds lossless
+capacitance where the 4 ohm in series with the tuning was the only damping.
+A sweep of that resistor gave 1.055 at 5.6 ohm, 1.074 at 7.6 ohm and 1.112 at
+11.8 ohm (typical rppd values), for 0.2 to 0.3 dB of Psat at the slow corner. Shown by mu runs at
+the fast corner on copies of the deck.
+
+5.7 Common-mode mu on the finger-by-finger extraction
+-----------------------------------------------------
+
+Magic's own extraction, one device a finger, gives each output device
+about 0.5 ohm of gate resistance against about 5 ohm as the schematic's
+eight instances (the model divides its per-instance term by the
+multiplicity), which the AC run of 5.5 also showed (5.8, 4.3 and 0.5 ohm in
+series at 2.44 GHz). On it, at the fast corner, the output units' mu_cm was
+0.961 and mu_dm 1.027 at 10 GHz, and 1.077 for mu_dm with 9.7 ohm of
+drain damping. Drawn gate resistance was tried first in series with every
+output gate: 3 ohm gave mu_cm 1.035 and 5 ohm 1.079, but 5 ohm cost 1.35 dB
+of gain and 0.87 dB of Psat at the slow corner (18.04 dB and 12.42 dBm on
+the folded extraction), which leaves less than 1 dB over either limit.
+An RC from each output gate to a common node with 20 ohm to VSS left mu_cm
+at 0.965, while the same at the drains lifted it to 1.129, so the mode is
+the drains' common mode, which the combiner's centre tap leaves nearly
+lossless at 10 GHz. The tuning is now two legs of 0.76 pF with 4.8 ohm each,
+meeting at a node with 49 ohm of rppd to VSS: the legs are the differential
+tuning with its damping, and the common mode sees the 49 ohm. On the
+finger-by-finger extraction at fast this gave mu_dm 1.084 and mu_cm 1.137
+(ideal resistors in a copy of the deck). On the folded extraction, at all
+four corners, the output units' worst mu is 1.095, and Psat at the slow
+corner is 13.21 dBm against 13.51 dBm with no damping added. A drain snubber
+of 0.2 pF and 20 ohm apart from the tuning kept 0.15 dB more Psat, but left
+mu_dm at 1.037 to 1.057 on the finger-by-finger extraction. Shown by mu runs
+at the fast corner on copies of the deck, gain and psat at the slow corner,
+and mu at every corner on the folded extraction.
+
+5.8 The tied-sources fault and the common-mode damping
+------------------------------------------------------
+
+The planted fault that ties the output units' sources to VSS was first
+aimed at mu_out_cm, which it failed at the fast corner with 1.018. With the
+combiner's common-mode damping the output units stay at 1.079 (dm) and
+1.137 (cm) without their coils, but the undegenerated gates load the
+driver, whose mu_dm falls to 1.041 at fast. The fault now names
+mu_drv_dm. Shown by ``signoff sim`` of mu at the fast corner on a patched
+copy.
