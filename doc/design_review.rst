@@ -13,8 +13,9 @@ The plan of pewter-quad was read against its specification before any
 circuit was drawn, by reviewers who had no part in it, and a second set of
 cases was found later by reading the plan and the specification. Each
 finding below was worked as a concrete failing case, and none of them eased
-a limit. Findings R1 to R10 come from the first reading and C1 and C2 from
-the second.
+a limit. Findings R1 to R10 come from the first reading, C1 and C2 from the
+second, and S1 to S5 from a reading of the as-built design before its core
+was drawn.
 
 2 Findings
 ==========
@@ -119,8 +120,10 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
        pq_split and the loaded pq_comb.
      - ``bare_ua`` (one unit alone, schematic, typ): mu 0.086 at 0.5 GHz,
        which confirms the case. The locked row core_mu of the core's own
-       limits is the in-place measurement. The core's configuration is not
-       built yet, and its pending row (``pq_core_layout``) holds the rule
+       limits is the in-place measurement: ``bench/core_mu.sp`` in
+       ``signoff/pq_core.toml`` puts the extracted core inside its coils,
+       pq_split with the driver and pq_comb into 50 ohm, and includes the
+       other blocks' schematics itself
    * - C2
      - With the bench's 50 ohm sources at the input, their conductance is
        inside the driver's measured two-port, so a high-impedance source
@@ -133,3 +136,65 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
        degenerated driver gives 1.065 (dm, 0.5 GHz) and 1.067 (cm, 3.5 GHz)
        either way. Without degeneration the sources raise dm from 0.755 to
        1.037, so they would have hidden an unstable driver there
+   * - S1
+     - Magic extracts one device a finger, about 800 in the core, which
+       would cost about seven times the schematic's time a step and put
+       one extracted wake run near an hour, with CI held to 30 minutes.
+     - serious
+     - The rows simulate the project's own extraction
+       (``tools/fold.tcl``): the fingers folded back into the schematic's
+       instances, with all 97 capacitors that Magic extracted. The wake
+       runs end 100 cycles after EN + 300 ns.
+     - The folded netlist's LVS match in ``signoff/pq_core.toml`` (it
+       holds all of Magic's 2.90 pF), ``tests/fold.test``, and the wall
+       and CPU time that ``.ci/run`` prints. A 120-cycle psat run at typ
+       took 145 s of CPU on the folded netlist against 115 s on the
+       schematic
+   * - S2
+     - Gear integration damps a ring numerically, so a kick bench under
+       Gear could pass a growing 2.44 GHz mode and hide one at 5 to 10 GHz.
+     - serious
+     - ``bench/kick.sp`` runs with trapezoidal integration, a 5 ps maximum
+       step and a 10 ps raised-cosine kick into an output gate and into
+       VDD, and its log shows the method of each run.
+     - The own rows kick_gate_rfout, kick_gate_vdd, kick_vdd_rfout and
+       kick_vdd_vdd at every corner, and ``tests/ring.test``: tanks at
+       2.44 and 8 GHz read within 1 dB of their analytic decay, a growing
+       tank reads as growth, and the 8 GHz tank left on Gear reads far
+       too low
+   * - S3
+     - Once the core has its layout, a plain mu deck's own copy of the
+       core is replaced, so the rows labelled schematic would silently
+       repeat the extracted figures.
+     - serious
+     - ``mu`` is a command bench (``tools/mu_bench.tcl``) that runs one
+       deck on the core that signoff supplies and one on the schematic
+       core renamed pq_core_sch, prints both subcircuit headers and fails
+       if either deck fails.
+     - mu_out_dm, mu_out_cm, mu_out_dm_sch and mu_out_cm_sch at every
+       corner. At the fast corner the folded extraction gives 1.095 (dm)
+       and the schematic 1.153 (dm)
+   * - S4
+     - The extraction adds gate and drain capacitance and, finger by
+       finger, removes most of the model's gate resistance, which moves
+       the interstage and combiner tuning and can undo the output units'
+       stability.
+     - serious
+     - The interstage and combiner tuning were set again on the folded
+       extraction. On Magic's finger-by-finger extraction at the fast
+       corner mu_cm was 0.961. Drawn gate resistance that held it cost
+       1.35 dB of gain at slow, so the combiner's drain tuning was split
+       into two legs with common-mode damping (failure notes 5.5 to 5.7).
+     - gain at the slow corner and mu at every corner on the folded
+       extraction, and one mu run at the fast corner on Magic's
+       finger-by-finger extraction, outside CI (failure note 5.7)
+   * - S5
+     - The kit's PCell draws a gate contact at each end of every finger,
+       so removing one leaves the finger connected and the planted LVS
+       fault is not caught.
+     - serious
+     - The planted fault (``tests/faults/gate_contact.patch``) removes
+       both gate contacts of one finger, which leaves that finger on its
+       own gate net.
+     - The gate_contact fault in ``signoff/pq_core.toml``: LVS finds 17
+       devices against 16 and a net with only a gate on it
