@@ -187,7 +187,8 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
        into two legs with common-mode damping (failure notes 5.5 to 5.7).
      - gain at the slow corner and mu at every corner on the folded
        extraction, and one mu run at the fast corner on Magic's
-       finger-by-finger extraction, outside CI (failure note 5.7)
+       finger-by-finger extraction, outside CI, which gives the output
+       units 1.079 (dm) and 1.137 (cm) (failure note 5.7)
    * - S5
      - The kit's PCell draws a gate contact at each end of every finger,
        so removing one leaves the finger connected and the planted LVS

@@ -350,7 +350,9 @@ lossless at 10 GHz. The tuning is now two legs of 0.76 pF with 4.8 ohm each,
 meeting at a node with 49 ohm of rppd to VSS: the legs are the differential
 tuning with its damping, and the common mode sees the 49 ohm. On the
 finger-by-finger extraction at fast this gave mu_dm 1.084 and mu_cm 1.137
-(ideal resistors in a copy of the deck). On the folded extraction, at all
+with ideal resistors in a copy of the deck, and 1.079 and 1.137 with the
+rppd resistors as committed (``signoff sim`` of mu at fast with the core's
+``extracted`` key left out, 6.9 minutes of CPU). On the folded extraction, at all
 four corners, the output units' worst mu is 1.095, and Psat at the slow
 corner is 13.21 dBm against 13.51 dBm with no damping added. A drain snubber
 of 0.2 pF and 20 ohm apart from the tuning kept 0.15 dB more Psat, but left
