@@ -49,15 +49,17 @@ The crossings are set out in the following table.
 
 Every figure below comes from one run of
 ``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0``,
-where BENCH is the bench named in the table, on the schematic view with
-every analog block as transistors. The wake run has pq_seq in d_cosim, and
-was made at fast_low_hot only. Mismatch samples were left out. The limits
-are the specification's rows, and a limit that the specification sets at
-one corner only is shown for comparison.
+where BENCH is the bench named in the table, made on the design as
+committed with the drawn core. The output-stage core is its folded
+extraction, and every other analog block is its schematic in transistors,
+except in the two rows marked schematic core, which the mu bench's second
+deck runs on the core's schematic. Mismatch samples were left out. The
+limits are the specification's rows, and a limit that the specification
+sets at one corner only is shown for comparison.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 10 12 12 12 10
+   :widths: 34 14 10 12 12 12
 
    * - Figure
      - Limit
@@ -65,132 +67,119 @@ one corner only is shown for comparison.
      - fast_low_hot
      - ff_wcs
      - ss_bcs
-     - View
    * - Psat at 2.44 GHz (dBm)
      - at least 12
      - psat
-     - 14.30
-     - 15.29
-     - 15.23
-     - schematic
+     - 14.26
+     - 15.33
+     - 15.20
    * - PAE at Psat (%)
      - at least 20
      - psat
-     - 31.0
-     - 28.7
-     - 32.1
-     - schematic
+     - 30.7
+     - 28.9
+     - 31.8
    * - Supply current at Psat (mA)
      - at most 145 at typ
      - psat
      - 77.4
-     - 95.0
-     - 84.0
-     - schematic
+     - 95.7
+     - 84.1
    * - Stress margin, whole psat run (V)
      - at least 0
      - psat
-     - 0.155
-     - 0.082
+     - 0.156
+     - 0.088
      - 0.113
-     - schematic
    * - Driver drain peak (V)
      - none
      - psat
-     - 1.270
-     - 1.334
-     - 1.317
-     - schematic
+     - 1.291
+     - 1.352
+     - 1.310
    * - Driver drain valley (V)
      - none
      - psat
-     - 0.068
-     - 0.084
-     - 0.041
-     - schematic
+     - 0.100
+     - 0.101
+     - 0.075
    * - Small-signal gain, 2.40 to 2.4835 GHz (dB)
      - at least 18
      - gain
-     - 21.08
-     - 20.47
-     - 22.30
-     - schematic
+     - 20.91
+     - 20.53
+     - 22.09
    * - Edwards mu, driver, differential
      - at least 1.05
      - mu
-     - 1.066
+     - 1.065
      - 1.066
      - 1.065
-     - schematic
    * - Edwards mu, driver, common mode
      - at least 1.05
      - mu
      - 1.067
      - 1.065
-     - 1.065
-     - schematic
+     - 1.066
    * - Edwards mu, output units, differential
      - at least 1.05
      - mu
-     - 1.104
-     - 1.105
-     - 1.106
-     - schematic
+     - 1.089
+     - 1.117
+     - 1.091
    * - Edwards mu, output units, common mode
      - at least 1.05
      - mu
-     - 1.117
-     - 1.113
-     - 1.115
-     - schematic
+     - 1.137
+     - 1.136
+     - 1.137
+   * - Edwards mu, output units, differential, schematic core
+     - at least 1.05
+     - mu
+     - 1.153
+     - 1.154
+     - 1.153
+   * - Edwards mu, output units, common mode, schematic core
+     - at least 1.05
+     - mu
+     - 1.136
+     - 1.135
+     - 1.136
    * - Regulator phase margin (deg)
      - at least 45
      - vreg
      - 80.2
      - 84.5
      - 77.6
-     - schematic
    * - Driver feed at full-drive load (V)
      - none
      - vreg
      - 0.719
      - 0.757
      - 0.731
-     - schematic
    * - Power-down supply current at 85 C (uA)
      - at most 10 at fast
      - pdown
      - 1.95
      - 2.04
      - 0.11
-     - schematic, without pq_seq's idle current
-   * - EN edge to envelope within 0.5 dB (ns)
-     - at most 300
-     - wake
-     - 130.9
-     -
-     -
-     - schematic, pq_seq in d_cosim
-   * - Pout after wake-up (dBm)
-     - at least 12
-     - wake
-     - 14.30
-     -
-     -
-     - schematic, pq_seq in d_cosim
+
+The wake-up was run once, at fast_low_hot, with pq_seq in d_cosim, before
+the core was drawn, so on the core's schematic and the earlier tuning of
+the interstage and combiner. The envelope was within 0.5 dB 130.9 ns after
+the EN edge and settled at 14.30 dBm. It was not repeated on the drawn core,
+because one wake run costs about 11 minutes of CPU and the wake rows at the
+four named corners run on the drawn core in CI.
 
 3 Findings
 ==========
 
 Every block works at every crossing, and no row of the specification is
-missed. The smallest margins are the stress margin at ff_wcs (0.082 V, where
-the driver's drain peaks at 1.334 V) and the feed regulator's output at
+missed. The smallest margins are the stress margin at ff_wcs (0.088 V, where
+the driver's drain peaks at 1.352 V) and the feed regulator's output at
 fast_low_hot, 0.719 V against the 0.75 V ± 50 mV set in section 4 of the
-pewter-quad architecture. The stretch PAE of
-30 %, which the specification sets at the typical corner only, is not
-reached at ff_wcs (28.7 %).
+pewter-quad architecture. The stretch PAE of 30 %, which the specification
+sets at the typical corner only, is not reached at ff_wcs (28.9 %).
 
 The power-down row is held at 85 C by the specification, so the pdown bench
-ran at 85 C at every crossing, not at the crossing's own temperature. The
-output units' schematic and extracted mu figures are the same run until the
-core is drawn.
+ran at 85 C at every crossing, not at the crossing's own temperature.
