@@ -28,40 +28,52 @@ order.
 
 ## Results
 
-The figures below come from `signoff run signoff/pewter_quad.toml` in the
-CI run of 2026-12-21 (`.ci/run` on a clean clone), at the four corners
-named below the table. Every figure is from the schematic view, with
-every analog block as transistors. The specification sets Psat, PAE, gain
-and the output units' mu on the extracted core, which is not drawn yet, so
-those rows are judged on its schematic until then (`signoff/pending`).
+The figures below come from `signoff run signoff/pewter_quad.toml` and
+`signoff run signoff/pq_core.toml` in the CI run of 2026-12-21 (`.ci/run`
+on a clean clone, 19.8 minutes of wall time and 89.2 minutes of CPU), at
+the four corners named below the table. The output-stage core is simulated
+from its drawn layout, extracted by Magic and folded back into the
+schematic's instances with every extracted capacitor (view "extracted
+core"), and every other analog block from its schematic in transistors.
+The rows marked schematic core run the core's schematic in place of its
+extraction.
 
 | Figure | Limit | typ | slow | cold | fast | View |
 |---|---|---|---|---|---|---|
-| Psat at 2.44 GHz (dBm) | at least 12 | 15.42 | 13.11 | 14.99 | 16.95 | schematic |
-| PAE at Psat (%) | at least 20 | 31.3 | 24.2 | 31.1 | 35.6 | schematic |
-| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 21.36 | 19.35 | 20.79 | 22.65 | schematic |
-| Supply current at Psat (mA) | at most 145 at typ | 90.0 | | | | schematic |
-| Stress margin, whole psat run (V) | at least 0 | 0.120 | 0.118 | 0.080 | 0.055 | schematic |
-| Edwards mu, driver, differential | at least 1.05 | 1.066 | 1.066 | 1.066 | 1.065 | schematic |
-| Edwards mu, driver, common mode | at least 1.05 | 1.065 | 1.064 | 1.064 | 1.067 | schematic |
-| Edwards mu, output units, differential | at least 1.05 | 1.105 | 1.105 | 1.107 | 1.107 | schematic |
-| Edwards mu, output units, common mode | at least 1.05 | 1.114 | 1.119 | 1.113 | 1.108 | schematic |
+| Psat at 2.44 GHz (dBm) | at least 12 | 15.41 | 13.21 | 15.02 | 16.88 | extracted core |
+| PAE at Psat (%) | at least 20 | 31.1 | 24.4 | 31.2 | 35.2 | extracted core |
+| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 21.30 | 19.41 | 20.84 | 22.52 | extracted core |
+| Supply current at Psat (mA) | at most 145 at typ | 90.3 | | | | extracted core |
+| Stress margin, whole psat run (V) | at least 0 | 0.106 | 0.126 | 0.093 | 0.039 | extracted core |
+| Edwards mu, driver, differential | at least 1.05 | 1.065 | 1.065 | 1.065 | 1.065 | extracted core |
+| Edwards mu, driver, common mode | at least 1.05 | 1.065 | 1.064 | 1.064 | 1.067 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.103 | 1.113 | 1.117 | 1.095 | extracted core |
+| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.136 | 1.137 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.154 | 1.154 | 1.154 | 1.153 | schematic core |
+| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.135 | 1.137 | schematic core |
+| core_mu, output units in place, lowest mode | at least 1.05 | 1.103 | 1.113 | 1.117 | 1.095 | extracted core |
 | Regulator phase margin (deg) | at least 45 | 81.1 | 86.1 | 86.0 | 76.7 | schematic |
-| EN edge to envelope within 0.5 dB (ns) | at most 300 | 132.1 | 134.6 | 134.2 | 130.5 | schematic, pq_seq in d_cosim |
-| Pout after wake-up (dBm) | at least 12 | 15.43 | 13.13 | 14.99 | 16.95 | schematic, pq_seq in d_cosim |
-| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 2.14 | schematic, without pq_seq's idle current |
+| EN edge to envelope within 0.5 dB (ns) | at most 300 | 132.1 | 134.6 | 134.2 | 130.5 | extracted core, pq_seq in d_cosim |
+| Pout after wake-up (dBm) | at least 12 | 15.43 | 13.24 | 15.04 | 16.89 | extracted core, pq_seq in d_cosim |
+| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 2.14 | extracted core, without pq_seq's idle current |
+| Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -70.4 | -66.1 | -72.4 | -81.3 | extracted core |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
 -40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
-15.33 and 15.52 dBm. The stretch goal is met at typ (15.42 dBm at 31.3 %).
-The model's agreement, the sequencer's bench and its flow are not built
-yet and stand in `signoff/pending`, which CI prints after the sign-off.
+15.32 and 15.50 dBm and the stress margin between 0.084 and 0.127 V. The
+stretch goal is met at typ (15.41 dBm at 31.1 %). The drawn core is
+269.8 um square, with zero DRC errors and an LVS match for Magic's
+extraction and for the folded one, and the planted faults (sources tied to
+VSS, a finger with no gate contact) are caught. The model's agreement, the
+sequencer's bench and its flow are not built yet and stand in
+`signoff/pending`, which CI prints after the sign-off. Figures at the
+crossings of the corners are in doc/crossings.rst.
 
 ## Use
 
 The project needs the machine's ngspice (with Icarus Verilog's libvvp for
-d_cosim), xschem, Icarus Verilog, Tcl with tcllib, the IHP SG13G2 kit under
+d_cosim), xschem, Icarus Verilog, Magic, Tcl with tcllib, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off.
 
@@ -77,8 +89,9 @@ Other runs: `make mu CORNER=slow` (S-parameters from 0.5 to 10 GHz and
 the mu and MSG table), `make wake TEMP=-40` (enable edge to settled
 envelope with the sequencer in d_cosim), `make layout` (Magic draws the
 output-stage core, which is then checked for DRC and LVS, extracted, and
-plotted in doc/pq_core_layout.png). `make model` is not built yet and stops
-with an error.
+plotted in doc/pq_core_layout.png), `make kick` (the ring-down after a
+kick into an output gate and into VDD, with trapezoidal integration).
+`make model` is not built yet and stops with an error.
 
 ## Files
 
