@@ -55,8 +55,8 @@ KPB LPB LS  {ks}
 * it the common mode of the drains is nearly lossless at 10 GHz, and the
 * output units' mu_cm fell to 0.96 at the fast corner on the finger-by-finger
 * extraction. The 4.8 ohm in each leg damps the differential mode above the
-* band, where it holds mu_dm at 10 GHz. Both cost about 0.1 dB of Psat at the
-* slow corner.
+* band, where it holds mu_dm at 10 GHz. Together they cost about 0.3 dB of
+* Psat at the slow corner.
 XCTP P   PC  cap_cmim w=22.4u l=22.4u m=1          ; 0.76 pF, half the tuning each
 XRTP PC  CM  VSS rppd w=50u l=0.66u m=1 b=0        ; 4.8 ohm
 XCTN N   NC  cap_cmim w=22.4u l=22.4u m=1
