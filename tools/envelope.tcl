@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package provide pq::envelope 1.0
+package require pq::rawfile
 
 namespace eval ::pq::envelope {}
 
@@ -12,25 +13,13 @@ namespace eval ::pq::envelope {}
 # start, by a one-bin Fourier integral (trapezoids, so uneven time steps are
 # fine). Returns a list of {centre amplitude}, one a cycle.
 proc ::pq::envelope::cycles {times values frequency start} {
+    ::pq::rawfile::check_waveform $times $values
     set count [llength $times]
-    if {$count < 2 || $count != [llength $values]} {
-        error "waveform is empty or its time and value lists differ in length"
-    }
     if {$frequency <= 0} {
         error "carrier frequency must be positive"
     }
     set period [expr {1.0 / $frequency}]
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set previous_time -Inf
-    foreach time $times value $values {
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "waveform holds '$time $value', which is not a number"
-        }
-        if {$time < $previous_time} {
-            error "waveform time runs backwards at $time s"
-        }
-        set previous_time $time
-    }
     set stop [lindex $times end]
     set result {}
     set index 0

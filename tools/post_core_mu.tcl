@@ -5,15 +5,10 @@
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require pq::mu
+package require pq::rawfile
 
 set folder [lindex $argv 0]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_core_mu.tcl: no folder given and SIGNOFF_DIR unset"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
+set folder [::pq::rawfile::run_folder $folder post_core_mu.tcl]
 
 set figures [::pq::mu::measure $folder deg $::pq::mu::outputs]
 foreach name $::pq::mu::outputs {

@@ -11,13 +11,7 @@ package require pq::rawfile
 set kick 1e-9
 
 set folder [lindex $argv 0]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_kick.tcl: no folder given and SIGNOFF_DIR unset"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
+set folder [::pq::rawfile::run_folder $folder post_kick.tcl]
 
 # ---------------------------------------------------------------- integration
 

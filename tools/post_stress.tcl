@@ -15,13 +15,7 @@ if {$raw_name eq ""} {
     puts stderr "usage: post_stress.tcl RAW \[FOLDER\]"
     exit 2
 }
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_stress.tcl: no folder given and SIGNOFF_DIR unset"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
+set folder [::pq::rawfile::run_folder $folder post_stress.tcl]
 
 set listing_path [file join $folder devices.txt]
 if {![file exists $listing_path]} {

@@ -13,13 +13,7 @@ set tail      50
 set limit     300e-9
 
 set folder [lindex $argv 0]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_wake.tcl: no folder given and SIGNOFF_DIR unset"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
-}
+set folder [::pq::rawfile::run_folder $folder post_wake.tcl]
 
 set raw [::pq::rawfile::read [file join $folder wake.raw]]
 set times [::pq::rawfile::vector $raw time]

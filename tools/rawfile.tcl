@@ -174,3 +174,36 @@ proc ::pq::rawfile::read_columns {path data names wanted complex points title pl
     dict create title $title plot $plot complex $complex points $points \
         names $names vectors $vectors
 }
+
+# ---------------------------------------------------------------- run outputs
+
+# The run folder of a post script: the one given, else $SIGNOFF_DIR.
+proc ::pq::rawfile::run_folder {given script} {
+    if {$given ne ""} {
+        return $given
+    }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$script: no folder given and SIGNOFF_DIR unset"
+        exit 2
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# Time and value lists of one waveform: equal lengths, numbers, time never
+# running backwards.
+proc ::pq::rawfile::check_waveform {times values} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "waveform is empty or its time and value lists differ in length"
+    }
+    set previous_time -Inf
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "waveform holds '$time $value', which is not a number"
+        }
+        if {$time < $previous_time} {
+            error "waveform time runs backwards at $time s"
+        }
+        set previous_time $time
+    }
+}

@@ -3,26 +3,14 @@
 # ------------------------------------------------------------------------------
 
 package provide pq::ring 1.0
+package require pq::rawfile
 
 namespace eval ::pq::ring {}
 
 # ---------------------------------------------------------------- input
 
 proc ::pq::ring::check {times values} {
-    set count [llength $times]
-    if {$count < 2 || $count != [llength $values]} {
-        error "waveform is empty or its time and value lists differ in length"
-    }
-    set previous_time -Inf
-    foreach time $times value $values {
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "waveform holds '$time $value', which is not a number"
-        }
-        if {$time < $previous_time} {
-            error "waveform time runs backwards at $time s"
-        }
-        set previous_time $time
-    }
+    ::pq::rawfile::check_waveform $times $values
 }
 
 proc ::pq::ring::covers {times from to} {
