@@ -71,8 +71,17 @@ layout: build doc/pq_core_layout.png
 
 # ---------------------------------------------------------------- user runs
 
-mu wake pout gain psat pdown vreg kick: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG)
+# Each bench and corner has its own run folder, so that two corners can run
+# at once and make plots finds both.
+RUNS := build/signoff/runs
+RUN   = $(RUNS)/$@-$(CORNER)$(subst =,,$(subst $() $(),-,$(if $(AT),-$(AT))))
+
+wake gain psat pdown vreg kick: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
+
+mu pout: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
+	@tclsh tools/print_run.tcl $@ $(RUN)/spec/$@
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

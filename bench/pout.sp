@@ -125,6 +125,19 @@ end
 echo "p1db_dbm = $&p1db_dbm"
 
 * the sweep, for the datasheet
-wrdata pout_sweep.txt pout_dbm pae_pct idd_ma
+* Write it from a plot of its own with the input power as its scale: wrdata
+* pairs each vector with the plot's scale, and beyond a short vector's end
+* in the transient's plot it writes whatever lies in memory.
+set sweep_plot = $curplot
+setplot new
+let pin_dbm = {$sweep_plot}.pin_dbm
+let pout_dbm = {$sweep_plot}.pout_dbm
+let gain_db = {$sweep_plot}.gain_db
+let pae_pct = {$sweep_plot}.pae_pct
+let idd_ma = {$sweep_plot}.idd_ma
+setscale pin_dbm
+set wr_vecnames
+set wr_singlescale
+wrdata pout_sweep.txt pout_dbm gain_db pae_pct idd_ma
 .endc
 .end
