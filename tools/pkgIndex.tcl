@@ -8,6 +8,7 @@ foreach {name file} {
     pq::stability  stability.tcl
     pq::rawfile    rawfile.tcl
     pq::envelope   envelope.tcl
+    pq::harmonics  harmonics.tcl
     pq::stress     stress.tcl
     pq::passivity  passivity.tcl
     pq::fold       fold.tcl
