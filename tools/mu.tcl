@@ -14,9 +14,11 @@ package require pq::touchstone 1.0
 package require pq::stability 1.0
 package provide pq::mu 1.0
 
+# The decks sweep past 10 GHz for the record, but every figure that a row
+# reads is the lowest from 0.5 to 10 GHz, so the band is passed to measure
+# by every caller.
 namespace eval ::pq::mu {
-    variable fmin  0.5e9
-    variable fmax  10e9
+    variable band  {0.5e9 10e9}
     variable fmsg  2.44e9
     variable z0    50.0
     variable units {drv {0 1 2 3} ua1 {4 5 6 7} ua2 {8 9 10 11} ua3 {12 13 14 15} ua4 {16 17 18 19}}
@@ -77,22 +79,52 @@ proc ::pq::mu::networks {folder run names} {
 
 # ---------------------------------------------------------------- figures
 
-# Figures of each named unit from one table (run deg or nodeg), with its
-# four-port kept as pq_UNIT_RUN.s4p beside the raw files.
-proc ::pq::mu::measure {folder run names} {
-    variable fmin
-    variable fmax
+# Figures of each named unit from one table (run deg or nodeg), from the
+# points within band ({low high} in Hz), with its four-port kept as
+# pq_UNIT_RUN.s4p beside the raw files. Each unit's figures also hold its
+# whole curve (every frequency of the runs).
+proc ::pq::mu::measure {folder run names band} {
     variable fmsg
+    if {[llength $band] != 2 || ![string is double -strict [lindex $band 0]]
+            || ![string is double -strict [lindex $band 1]] || [lindex $band 0] >= [lindex $band 1]} {
+        error "band '$band' is not {low high} in Hz"
+    }
+    lassign $band low high
     set figures [dict create]
     dict for {name four} [networks $folder mu_$run $names] {
         set path [file join $folder pq_${name}_$run.s4p]
         set sources [expr {$run eq "deg" ? "with" : "without"}]
         ::pq::touchstone::write $path $four \
             "pewter-quad $name in place, ports gate+ gate- drain+ drain-, $sources source degeneration"
-        dict set figures $name \
-            [::pq::stability::unit_figures [::pq::touchstone::read $path] {0 1 2 3} $fmin $fmax $fmsg]
+        set curve [::pq::stability::unit_curve [::pq::touchstone::read $path] {0 1 2 3}]
+        dict set figures $name [dict merge \
+            [::pq::stability::curve_figures $curve $low $high $fmsg] [dict create curve $curve]]
     }
     return $figures
+}
+
+# Table of mu against frequency, one line a point, two columns (dm, cm) a
+# unit, from the figures of one run.
+proc ::pq::mu::curve_table {figures names heading} {
+    set frequencies {}
+    foreach name $names {
+        set these [lmap point [dict get $figures $name curve] {lindex $point 0}]
+        if {$frequencies eq ""} {
+            set frequencies $these
+        } elseif {$these ne $frequencies} {
+            error "$name has other frequencies"
+        }
+    }
+    set lines [list "# $heading" "# frequency_ghz[join [lmap name $names {format " %8s %8s" ${name}_dm ${name}_cm}] ""]"]
+    for {set point 0} {$point < [llength $frequencies]} {incr point} {
+        set line [format "%15.6f" [expr {[lindex $frequencies $point] / 1e9}]]
+        foreach name $names {
+            lassign [lindex [dict get $figures $name curve] $point] - dm cm
+            append line [format " %8.4f %8.4f" $dm $cm]
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
 }
 
 # One line of the table for the log.

@@ -10,7 +10,7 @@ package require pq::rawfile
 set folder [lindex $argv 0]
 set folder [::pq::rawfile::run_folder $folder post_core_mu.tcl]
 
-set figures [::pq::mu::measure $folder deg $::pq::mu::outputs]
+set figures [::pq::mu::measure $folder deg $::pq::mu::outputs $::pq::mu::band]
 foreach name $::pq::mu::outputs {
     puts [::pq::mu::line $name deg [dict get $figures $name]]
 }

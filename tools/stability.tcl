@@ -78,28 +78,45 @@ proc ::pq::stability::mixed_mode {s} {
 
 # ---------------------------------------------------------------- sweeps
 
-# Lowest mu over a network's frequencies from fmin to fmax, for the
-# differential and common-mode two-ports of the four ports listed
-# (gate+, gate-, drain+, drain-), the other ports left open.
-proc ::pq::stability::unit_figures {network ports fmin fmax fmsg} {
+# mu of the differential and common-mode two-ports, and their MSG, at each
+# of a network's frequencies from fmin to fmax, for the four ports listed
+# (gate+, gate-, drain+, drain-), the other ports left open. Returns a list
+# of {frequency mu_dm mu_cm msg_dm_db msg_cm_db}.
+proc ::pq::stability::unit_curve {network ports {fmin 0.0} {fmax Inf}} {
     set z0 [dict get $network z0]
+    set curve {}
+    foreach frequency [dict get $network frequencies] matrix [dict get $network matrices] {
+        if {$frequency < $fmin * (1 - 1e-9) || $frequency > $fmax * (1 + 1e-9)} {
+            continue
+        }
+        set four [expr {[llength $matrix] == 4 && $ports eq {0 1 2 3}
+                        ? $matrix : [reduce $matrix $z0 $ports]}]
+        set modes [mixed_mode $four]
+        lappend curve [list $frequency \
+            [mu [dict get $modes dd]] [mu [dict get $modes cc]] \
+            [msg_db [dict get $modes dd]] [msg_db [dict get $modes cc]]]
+    }
+    return $curve
+}
+
+# Lowest mu of each mode from fmin to fmax, and MSG at the point nearest
+# fmsg within that band, from a unit_curve. Points outside the band never
+# count, however low their mu.
+proc ::pq::stability::curve_figures {curve fmin fmax fmsg} {
     set dm_min Inf
     set cm_min Inf
     set dm_at ""
     set cm_at ""
     set msg ""
+    set msg_cm ""
     set best_gap Inf
     set used 0
-    foreach frequency [dict get $network frequencies] matrix [dict get $network matrices] {
+    foreach point $curve {
+        lassign $point frequency dm cm msg_dm msg_cm_point
         if {$frequency < $fmin * (1 - 1e-9) || $frequency > $fmax * (1 + 1e-9)} {
             continue
         }
         incr used
-        set four [expr {[llength $matrix] == 4 && $ports eq {0 1 2 3}
-                        ? $matrix : [reduce $matrix $z0 $ports]}]
-        set modes [mixed_mode $four]
-        set dm [mu [dict get $modes dd]]
-        set cm [mu [dict get $modes cc]]
         if {$dm < $dm_min} {
             set dm_min $dm
             set dm_at $frequency
@@ -111,11 +128,17 @@ proc ::pq::stability::unit_figures {network ports fmin fmax fmsg} {
         set gap [expr {abs($frequency - $fmsg)}]
         if {$gap < $best_gap} {
             set best_gap $gap
-            set msg [msg_db [dict get $modes dd]]
+            set msg $msg_dm
+            set msg_cm $msg_cm_point
         }
     }
     if {$used < 2} {
         error "fewer than two frequencies from $fmin to $fmax Hz"
     }
-    dict create dm_min $dm_min dm_at $dm_at cm_min $cm_min cm_at $cm_at msg_db $msg points $used
+    dict create dm_min $dm_min dm_at $dm_at cm_min $cm_min cm_at $cm_at \
+        msg_db $msg msg_cm_db $msg_cm points $used
+}
+
+proc ::pq::stability::unit_figures {network ports fmin fmax fmsg} {
+    curve_figures [unit_curve $network $ports $fmin $fmax] $fmin $fmax $fmsg
 }
