@@ -80,9 +80,9 @@ let t_en = 2 * 31.25e-9 + 1.5e-9
 let n_stop = floor((t_en + 300e-9) * f0) + 100
 let t_stop = n_stop * period
 let t_step = period / 40
-save v(rfout) v(en) v(ready) v(bias_en) v(pa_en) vsup#branch
+save v(rfout) v(en) v(ready) v(bias_en) v(drv_en) v(pa_en) vsup#branch
 tran $&t_step $&t_stop 0 $&t_step
-write wake.raw v(rfout) v(en) v(ready)
+write wake.raw v(rfout) v(en) v(ready) v(bias_en) v(drv_en) v(pa_en)
 
 * output power over the last 20 cycles
 let t_from = (n_stop - 20) * period
