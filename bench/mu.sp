@@ -27,11 +27,13 @@ if (vd_drv < 0.6) | (vd_drv > 0.9) | (vg_out < 0.3) | (vg_out > 1.2) | (idd_op <
   quit 1
 end
 
-* 0.5 to 30 GHz at 200 points a decade, one run a port; the rows read
-* only the points up to 10 GHz, the rest is for the record
+* 0.5 to 30.2 GHz at 200 points a decade, one run a port. ngspice spreads
+* a sweep's points evenly from start to stop, so the stop is 0.5 GHz times
+* 20^(356/260): the points up to 10 GHz, which every row reads, are then
+* exactly those of a sweep that ends at 10 GHz. The rest is for the record.
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   alter iport$port acmag = 1
-  ac dec 200 0.5e9 30e9
+  ac dec 200 0.5e9 30.225974115e9
   write mu_deg_{$port}.raw v(xtop.inp) v(xtop.inn) v(xtop.dp) v(xtop.dn) v(xtop.g1p) v(xtop.g1n) v(xtop.xout.d1p) v(xtop.xout.d1n) v(xtop.g2p) v(xtop.g2n) v(xtop.xout.d2p) v(xtop.xout.d2n) v(xtop.g3p) v(xtop.g3n) v(xtop.xout.d3p) v(xtop.xout.d3n) v(xtop.g4p) v(xtop.g4n) v(xtop.xout.d4p) v(xtop.xout.d4n)
   alter iport$port acmag = 0
 end
@@ -49,7 +51,7 @@ alter rtie9 = 1m
 alter rtie10 = 1m
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   alter iport$port acmag = 1
-  ac dec 200 0.5e9 30e9
+  ac dec 200 0.5e9 30.225974115e9
   write mu_nodeg_{$port}.raw v(xtop.inp) v(xtop.inn) v(xtop.dp) v(xtop.dn) v(xtop.g1p) v(xtop.g1n) v(xtop.xout.d1p) v(xtop.xout.d1n) v(xtop.g2p) v(xtop.g2n) v(xtop.xout.d2p) v(xtop.xout.d2n) v(xtop.g3p) v(xtop.g3n) v(xtop.xout.d3p) v(xtop.xout.d3n) v(xtop.g4p) v(xtop.g4n) v(xtop.xout.d4p) v(xtop.xout.d4n)
   alter iport$port acmag = 0
 end

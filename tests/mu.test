@@ -108,13 +108,13 @@ set dip [::pq::stability::unit_figures \
     [dict create ports 4 z0 50.0 frequencies {1e9 2e9} matrices [list $dip_network $dip_network]] \
     {0 1 2 3} 0.5e9 10e9 2.44e9]
 
-# The sweep of the mu deck, 0.5 to 30 GHz at 200 points a decade, with the
-# dip at the one point given.
+# The sweep of the mu deck, 261 points from 0.5 to 10 GHz and on at the
+# same step to 30.2 GHz, with the dip at the one point given.
 proc sweep_with_dip {dip_at} {
     global z dip_z
     set points {}
-    for {set k 0} {0.5e9 * pow(10.0, $k / 200.0) <= 30e9} {incr k} {
-        set frequency [expr {0.5e9 * pow(10.0, $k / 200.0)}]
+    for {set k 0} {$k <= 356} {incr k} {
+        set frequency [expr {0.5e9 * pow(20.0, $k / 260.0)}]
         lappend points [list $frequency [expr {$k == $dip_at ? $dip_z : $z}]]
     }
     return $points
@@ -125,23 +125,41 @@ test band-dip-lower {the dip's four-port has the lower mu in both modes} -body {
         [expr {[dict get $dip cm_min] < [dict get $expected cm_min] - 0.01}]
 } -result {1 1}
 
-test band-dip-above {a dip at 10.09 GHz, the first point above 10 GHz, does not count} -body {
+test band-dip-above {a dip at 10.12 GHz, the first point above 10 GHz, does not count} -body {
     set folder [fresh]
     write_runs $folder ua4 1.0 [sweep_with_dip 261]
     set result [dict get [::pq::mu::measure $folder deg ua4 $::pq::mu::band] ua4]
     list [close_to [dict get $result dm_min] [dict get $expected dm_min] 1e-6] \
         [close_to [dict get $result cm_min] [dict get $expected cm_min] 1e-6] \
         [dict get $result points] [llength [dict get $result curve]]
-} -result {1 1 261 356}
+} -result {1 1 261 357}
 
-test band-dip-below {a dip at 9.98 GHz, the last point below 10 GHz, counts} -body {
+test band-dip-below {a dip at 9.89 GHz, just below 10 GHz, counts} -body {
     set folder [fresh]
-    write_runs $folder ua4 1.0 [sweep_with_dip 260]
+    write_runs $folder ua4 1.0 [sweep_with_dip 259]
     set result [dict get [::pq::mu::measure $folder deg ua4 $::pq::mu::band] ua4]
     list [close_to [dict get $result dm_min] [dict get $dip dm_min] 1e-6] \
         [close_to [dict get $result cm_min] [dict get $dip cm_min] 1e-6] \
         [format %.3f [expr {[dict get $result dm_at] / 1e9}]]
-} -result {1 1 9.976}
+} -result {1 1 9.885}
+
+test band-dip-at-end {a dip at 10 GHz, the band's end, counts} -body {
+    set folder [fresh]
+    write_runs $folder ua4 1.0 [sweep_with_dip 260]
+    set result [dict get [::pq::mu::measure $folder deg ua4 $::pq::mu::band] ua4]
+    list [close_to [dict get $result dm_min] [dict get $dip dm_min] 1e-6] \
+        [format %.3f [expr {[dict get $result dm_at] / 1e9}]]
+} -result {1 10.000}
+
+test band-end-missing {a sweep with no point at 10 GHz fails} -body {
+    set folder [fresh]
+    set points {}
+    for {set k 0} {$k <= 355} {incr k} {
+        lappend points [list [expr {0.5e9 * pow(60.0, $k / 355.0)}] $z]
+    }
+    write_runs $folder ua4 1.0 $points
+    ::pq::mu::measure $folder deg ua4 $::pq::mu::band
+} -returnCodes error -match glob -result {*no point at 10e9 Hz*}
 
 test band-bad {a band that is not {low high} fails} -body {
     set folder [fresh]
@@ -157,7 +175,7 @@ test curve-table {the curve table has a line a frequency and two columns a unit}
     set dip_line [lindex $lines [expr {2 + 300}]]
     list [llength $lines] [lindex $lines 1] [llength $dip_line] \
         [close_to [lindex $dip_line 1] [dict get $dip dm_min] 1e-3]
-} -result {358 {# frequency_ghz   ua4_dm   ua4_cm} 3 1}
+} -result {359 {# frequency_ghz   ua4_dm   ua4_cm} 3 1}
 
 # ---------------------------------------------------------------- lowest
 

@@ -92,6 +92,12 @@ proc ::pq::mu::measure {folder run names band} {
     lassign $band low high
     set figures [dict create]
     dict for {name four} [networks $folder mu_$run $names] {
+        foreach end $band {
+            if {[lsearch -exact [lmap frequency [dict get $four frequencies] {
+                    expr {abs($frequency - $end) <= 1e-9 * $end}}] 1] < 0} {
+                error "mu_$run runs have no point at $end Hz, an end of the band"
+            }
+        }
         set path [file join $folder pq_${name}_$run.s4p]
         set sources [expr {$run eq "deg" ? "with" : "without"}]
         ::pq::touchstone::write $path $four \
