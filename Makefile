@@ -21,7 +21,7 @@ comma := ,
 AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
 ATARG := $(if $(AT),--at $(subst $() $(),$(comma),$(AT)))
 
-.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg kick layout model test clean
+.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg kick layout model plots test clean
 all: build
 
 build: netlists sequencer folded
@@ -82,6 +82,28 @@ wake gain psat pdown vreg kick: build
 mu pout: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
 	@tclsh tools/print_run.tcl $@ $(RUN)/spec/$@
+
+# ---------------------------------------------------------------- plots
+
+POUT_TYP  := $(RUNS)/pout-typ/spec/pout/typ
+POUT_SLOW := $(RUNS)/pout-slow/spec/pout/slow
+MU_FAST   := $(RUNS)/mu-fast/spec/mu/fast
+WAKE_TYP  := $(RUNS)/wake-typ/spec/wake/typ
+
+plots: doc/pout.png doc/mu_fast.png doc/wake.png
+	@echo "plots: $^"
+
+doc/pout.png: doc/plots/pout.gp $(POUT_TYP)/pout_sweep.txt $(POUT_SLOW)/pout_sweep.txt
+	gnuplot -e "typ='$(POUT_TYP)'; slow='$(POUT_SLOW)'; output='$@'" $<
+
+doc/mu_fast.png: doc/plots/mu.gp $(MU_FAST)/mu_curve_deg.txt $(MU_FAST)/mu_curve_nodeg.txt
+	gnuplot -e "folder='$(MU_FAST)'; corner='fast'; output='$@'" $<
+
+doc/wake.png: doc/plots/wake.gp $(WAKE_TYP)/wake_envelope.txt
+	gnuplot -e "folder='$(WAKE_TYP)'; corner='typ'; vdd=1.2; output='$@'" $<
+
+$(RUNS)/%.txt:
+	@echo "make plots: $@ is missing; run make pout, mu or wake at the corner in its path"; exit 1
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,720 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   pewter-quad 2.4 GHz power amplifier macro
+.. ----------------------------------------------------------------------------
+
+=====================
+pewter-quad datasheet
+=====================
+
+1 Description
+=============
+
+pewter-quad is a 2.4 GHz class-AB power amplifier hard macro for a wireless
+microcontroller on IHP SG13G2. It delivers at least 12 dBm into 50 ohm at
+every corner from a 1.08 to 1.32 V supply, and wakes from power-down to a
+settled burst within 300 ns of its enable.
+
+A pseudo-differential sg13_lv driver feeds four pseudo-differential sg13_hv
+output unit amplifiers through a lumped interstage transformer. A lumped
+4-way transformer combiner (k 0.75, winding Q 12) wires the four units as
+two series pairs in parallel and sums them into one single-ended output.
+Every unit amplifier, the driver included, has an inductive degeneration
+coil of Q 10 at each source, which gives up some MSG for a higher Edwards mu
+in both differential and common mode. The driver's centre tap is fed from a
+regulated 0.75 V, so the lv drains stay within their rating in compression.
+A SystemVerilog sequencer on a 32 MHz clock steps bias, driver and output
+stage on in that order. The drawn core holds the four output units with
+their power-down switches, and the coils and transformers lie outside it.
+
+2 Ports
+=======
+
+The macro's ports are listed in the following table. VSS is the only
+ground, and the reference current returns to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 50
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIP, RFIN
+     - in
+     - RF input, 100 ohm differential, full drive 0 dBm available
+   * - RFOUT
+     - out
+     - RF output into 50 ohm, single-ended
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IREF
+     - in
+     - 50 uA reference current from the microcontroller's bias generator
+   * - CLK
+     - in
+     - 32 MHz clock
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - EN
+     - in
+     - enable, asynchronous to CLK
+   * - READY
+     - out
+     - asserted four clock cycles after the output stage is stepped on
+
+The analog part, pq_top, also has the sequencer's four enables (BIAS_EN,
+DRV_EN, PA_EN and FAST) as ports. They are driven by pq_seq in the macro,
+and a testbench may hold them at their settled levels instead.
+
+3 Operating conditions
+======================
+
+The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C. The
+RF input is driven from two 50 ohm sources in antiphase, RFOUT is loaded by
+50 ohm, and VDD is fed through 1 nH and 0.2 ohm. IREF is 50 uA from a
+supply that is not the macro's, so it is not part of the supply current.
+Pin is the available input power, Pout the fundamental power in the load,
+and PAE is (Pout - Pin) / (VDD x mean supply current).
+
+The corners are set out in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 10 14
+
+   * - Corner
+     - MOS
+     - Passives and HBT
+     - VDD
+     - Temperature
+   * - typ
+     - tt
+     - typ
+     - 1.20 V
+     - 27 C
+   * - slow
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - fast
+     - ff
+     - bcs
+     - 1.32 V
+     - -40 C
+
+Each figure names its view. In the view "extracted core", the output-stage
+core is its drawn layout, extracted by Magic with capacitance only and
+folded back into the schematic's instances, and every other analog block is
+its schematic in transistors. In the view "schematic core", the core's
+schematic stands in for its extraction. Coils and transformers are lumped
+SPICE models in both views, because the kit has no inductor model.
+
+4 Results at the corners
+========================
+
+The figures of this section come from the CI run on commit 8158584
+(2026-12-21, ``signoff run`` on each configuration in a clean clone), in
+the view "extracted core" unless a row names another. The limits are the
+specification's rows, and a row that the specification sets at one corner
+only has no figure at the others. The rows of the model, the sequencer's
+bench and its flow have no figure yet and are left out.
+
+The results of the macro's configuration are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 20
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+     - View
+   * - Psat at 2.44 GHz, full drive (dBm)
+     - at least 12
+     - 15.41
+     - 13.21
+     - 15.02
+     - 16.88
+     - extracted core
+   * - PAE at Psat (%)
+     - at least 20
+     - 31.1
+     - 24.4
+     - 31.2
+     - 35.2
+     - extracted core
+   * - Small-signal gain, lowest from 2.40 to 2.4835 GHz (dB)
+     - at least 18
+     - 21.30
+     - 19.41
+     - 20.84
+     - 22.52
+     - extracted core
+   * - Supply current at Psat (mA)
+     - at most 145 at typ
+     - 90.3
+     -
+     -
+     -
+     - extracted core
+   * - Stress margin at Psat and through a power-down from Psat (V)
+     - at least 0
+     - 0.106
+     - 0.126
+     - 0.093
+     - 0.039
+     - extracted core
+   * - Stretch: Psat at typ (dBm)
+     - at least 14
+     - 15.41
+     -
+     -
+     -
+     - extracted core
+   * - Stretch: PAE at Psat at typ (%)
+     - at least 30
+     - 31.1
+     -
+     -
+     -
+     - extracted core
+   * - Edwards mu of the driver, differential, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.065
+     - 1.065
+     - 1.065
+     - 1.065
+     - extracted core
+   * - Edwards mu of the driver, common mode, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.065
+     - 1.064
+     - 1.064
+     - 1.067
+     - extracted core
+   * - Edwards mu of the output units, differential, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.103
+     - 1.113
+     - 1.117
+     - 1.095
+     - extracted core
+   * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.136
+     - 1.135
+     - 1.136
+     - 1.137
+     - extracted core
+   * - Edwards mu of the output units, differential, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.154
+     - 1.154
+     - 1.154
+     - 1.153
+     - schematic core
+   * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.136
+     - 1.135
+     - 1.135
+     - 1.137
+     - schematic core
+   * - Phase margin of the driver's feed regulator, idle and full-drive load (deg)
+     - at least 45
+     - 81.1
+     - 86.1
+     - 86.0
+     - 76.7
+     - extracted core
+   * - EN edge to envelope within 0.5 dB of final (ns)
+     - at most 300
+     - 132.1
+     - 134.6
+     - 134.2
+     - 130.5
+     - extracted core, pq_seq in d_cosim
+   * - Power-down supply current, 1.32 V and 85 C (uA)
+     - at most 10 at fast
+     -
+     -
+     -
+     - 2.14
+     - extracted core, pq_seq in d_cosim
+   * - Pout after wake-up at typ (dBm)
+     - at least 12
+     - 15.43
+     -
+     -
+     -
+     - extracted core, pq_seq in d_cosim
+   * - Pout after wake-up (dBm)
+     - at least 12
+     - 15.43
+     - 13.24
+     - 15.04
+     - 16.89
+     - extracted core, pq_seq in d_cosim
+
+Two rows are judged over eight fixed-seed mismatch samples of the four unit
+amplifiers and the bias mirrors at typ. Psat lies between 15.32 and
+15.50 dBm against a limit of at least 12 dBm, and the project's own row on
+the stress margin over the same samples lies between 0.084 and 0.127 V
+against at least 0 V. The power-down figure leaves out the sequencer's idle
+current, because pq_seq is simulated in d_cosim, which draws no supply
+current, and is not yet mapped to the kit's standard cells.
+
+The project adds four rows of its own on stability in time. Each gives the
+ring 40 to 50 ns after a kick against its first 5 ns, with trapezoidal
+integration, and the worst of the four is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 20
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+     - View
+   * - Ring after a kick into an output gate or VDD, worst of four (dB)
+     - at most -20
+     - -70.4
+     - -66.1
+     - -72.4
+     - -81.3
+     - extracted core
+
+The planted fault of the macro's configuration, the output units' sources
+tied to VSS with their coils left out, was caught in the same run by the
+driver's differential mu, which fell to 1.041 at fast.
+
+The output-stage core has a configuration of its own. Its drawn layout is
+269.8 um square, and its checks in the same CI run are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 30
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC of pq_core
+     - no error
+     - no error
+   * - LVS of pq_core against its schematic
+     - match
+     - 16 devices and 26 ports match
+   * - Planted fault: one finger without its gate contacts
+     - caught by LVS
+     - caught
+
+Its one row takes the output units' mu in place, with the extracted core
+inside its degeneration coils, the interstage transformer with the driver
+behind it, and the combiner loaded by 50 ohm. The row's figures are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 20
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+     - View
+   * - core_mu, lowest of both modes, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.103
+     - 1.113
+     - 1.117
+     - 1.095
+     - extracted core
+
+5 Input-power sweep
+===================
+
+The large-signal figures against input power come from ``make pout
+CORNER=typ`` and ``make pout CORNER=slow`` on commit 3bc9c81, in the view
+"extracted core". Each run is one transient of 910 carrier cycles at
+2.44 GHz, in which the available input power starts at -30 dBm for 60
+cycles and then rises by 1 dB every 25 cycles to +3 dBm. Each step is
+measured over its last 10 cycles. Psat here is the largest Pout of the
+sweep, which is reached at +3 dBm, 3 dB past full drive. P1dB is the output
+power at which the gain has fallen 1 dB below its value at -30 dBm. The
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12
+
+   * - Figure
+     - typ
+     - slow
+   * - Small-signal gain at -30 dBm (dB)
+     - 21.67
+     - 19.71
+   * - Output P1dB (dBm)
+     - 11.14
+     - 7.45
+   * - Pout at 0 dBm, full drive (dBm)
+     - 15.37
+     - 13.18
+   * - PAE at 0 dBm (%)
+     - 30.9
+     - 24.2
+   * - Supply current at 0 dBm (mA)
+     - 90.2
+     - 75.6
+   * - Psat, largest Pout of the sweep (dBm)
+     - 15.80
+     - 13.72
+   * - Largest PAE of the sweep (%)
+     - 31.6
+     - 24.9
+   * - Supply current at -30 dBm (mA)
+     - 30.5
+     - 27.7
+
+At full drive the sweep's Pout lies 0.04 dB below the psat bench's at typ
+and 0.03 dB below it at slow. The sweep measures each step after 15 cycles
+at that power, where the psat bench lets the macro settle for 60 cycles.
+The output stage is biased in class AB, so its supply current rises with
+the drive, from 30.5 mA at -30 dBm to 95.0 mA at +3 dBm at typ.
+
+.. figure:: pout.png
+   :width: 90 %
+
+   Pout and PAE (above) and supply current (below) against available input
+   power at 2.44 GHz, at typ and slow, in the view "extracted core". Made
+   by ``make pout CORNER=typ`` and ``make pout CORNER=slow`` on commit
+   3bc9c81. The plot is generated by ``make plots`` with
+   doc/plots/pout.gp.
+
+6 Harmonics at Psat
+===================
+
+The second and third harmonics at RFOUT set the off-chip harmonic filter.
+They were measured on the psat bench's waveform at full drive (0 dBm
+available), over its measured window of carrier cycles 60 to 80, by one run
+of ``signoff sim signoff/pewter_quad.toml psat --corner X --samples 0`` at
+each corner on commit 7516910, in the view "extracted core". Each level is
+the harmonic's amplitude against the fundamental's, and the power in dBm
+adds the run's Pout. The levels are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 14
+
+   * - Corner
+     - Pout (dBm)
+     - H2 (dBc)
+     - H3 (dBc)
+     - H2 (dBm)
+     - H3 (dBm)
+   * - typ
+     - 15.41
+     - -47.8
+     - -40.7
+     - -32.4
+     - -25.3
+   * - slow
+     - 13.21
+     - -46.9
+     - -41.8
+     - -33.7
+     - -28.6
+   * - cold
+     - 15.02
+     - -48.5
+     - -45.9
+     - -33.5
+     - -30.9
+   * - fast
+     - 16.88
+     - -49.2
+     - -29.4
+     - -32.3
+     - -12.5
+
+At the fast corner the third harmonic is 11.4 dB higher against the
+carrier than at typ and reaches -12.5 dBm, so the filter's rejection at
+7.32 GHz must be sized for that corner. Read over 10-cycle windows from cycle 40 on, the same run's
+waveform gives the third harmonic within 0.2 dB of this level, so it is a
+steady figure and not a remnant of the start. No row of the specification
+judges the harmonics.
+
+7 Stability
+===========
+
+Each stage is taken as a four-port in place, with every other block present
+and biased. Port 1 is the stage's gate pair and port 2 its drain pair, each
+terminal referred to 50 ohm, so the differential reference is 100 ohm and
+the common-mode reference 25 ohm. The interstage transformer at the output
+units' gates and the combiner with its loaded secondary at their drains
+stay connected, so each unit is loaded by its share of the combiner. With
+the sources tied to VSS, the degeneration coils of every stage are shorted
+at once. The figures come from ``make mu CORNER=X`` at each corner on
+commit e4d4141, in the view "extracted core". Each mu is the lowest from
+0.5 to 10 GHz, with the frequency where it falls in parentheses, and MSG
+(\|S21\| / \|S12\|) is taken at 2.44 GHz. The four output units give the
+same figures to the fourth decimal at every corner, so they share one row.
+The mu and MSG table is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 16 16 10 10
+
+   * - Corner
+     - Stage
+     - Sources
+     - mu dm (GHz)
+     - mu cm (GHz)
+     - MSG dm (dB)
+     - MSG cm (dB)
+   * - typ
+     - driver
+     - on coils
+     - 1.0653 (0.50)
+     - 1.0652 (3.39)
+     - 16.94
+     - 10.51
+   * - typ
+     - driver
+     - tied to VSS
+     - 0.9887 (2.09)
+     - 0.9156 (10.00)
+     - 17.28
+     - 10.91
+   * - typ
+     - UA1 to UA4
+     - on coils
+     - 1.1031 (10.00)
+     - 1.1362 (0.85)
+     - 11.15
+     - 3.34
+   * - typ
+     - UA1 to UA4
+     - tied to VSS
+     - 1.0929 (10.00)
+     - 1.1363 (0.85)
+     - 10.88
+     - 3.60
+   * - slow
+     - driver
+     - on coils
+     - 1.0654 (0.50)
+     - 1.0641 (3.35)
+     - 16.60
+     - 10.49
+   * - slow
+     - driver
+     - tied to VSS
+     - 1.0655 (0.50)
+     - 0.9664 (10.00)
+     - 16.87
+     - 10.83
+   * - slow
+     - UA1 to UA4
+     - on coils
+     - 1.1129 (10.00)
+     - 1.1354 (0.80)
+     - 10.31
+     - 2.05
+   * - slow
+     - UA1 to UA4
+     - tied to VSS
+     - 1.1072 (10.00)
+     - 1.1355 (0.80)
+     - 9.98
+     - 2.23
+   * - cold
+     - driver
+     - on coils
+     - 1.0654 (0.50)
+     - 1.0643 (3.35)
+     - 16.95
+     - 10.90
+   * - cold
+     - driver
+     - tied to VSS
+     - 1.0204 (1.99)
+     - 0.9411 (9.89)
+     - 17.26
+     - 11.30
+   * - cold
+     - UA1 to UA4
+     - on coils
+     - 1.1170 (10.00)
+     - 1.1358 (0.81)
+     - 11.33
+     - 3.72
+   * - cold
+     - UA1 to UA4
+     - tied to VSS
+     - 1.1009 (10.00)
+     - 1.1359 (0.82)
+     - 11.08
+     - 4.01
+   * - fast
+     - driver
+     - on coils
+     - 1.0652 (0.50)
+     - 1.0673 (3.46)
+     - 17.14
+     - 10.37
+   * - fast
+     - driver
+     - tied to VSS
+     - 0.7643 (2.14)
+     - 0.8702 (10.00)
+     - 17.53
+     - 10.83
+   * - fast
+     - UA1 to UA4
+     - on coils
+     - 1.0946 (10.00)
+     - 1.1371 (0.91)
+     - 12.04
+     - 4.58
+   * - fast
+     - UA1 to UA4
+     - tied to VSS
+     - 1.0789 (10.00)
+     - 1.1372 (0.91)
+     - 11.86
+     - 4.97
+
+Degeneration holds the driver stable. With its sources tied to VSS, the
+driver's common-mode mu falls to 0.870 at 10 GHz at fast, and its
+differential mu to 0.764 at 2.14 GHz, while with the coils both stay at
+1.064 or above. The coils cost the driver 0.27 to 0.39 dB of differential
+MSG at 2.44 GHz.
+
+The output units do not follow that trade. Their mu barely moves with the
+coils (differential 1.103 against 1.093 at typ, common mode unchanged),
+and the combiner's damping holds them above 1.05 even with their sources
+tied to VSS. Their differential MSG is higher with the coils than
+without, by 0.27 dB at typ, 0.33 dB at slow, 0.25 dB at cold and 0.18 dB
+at fast, which goes against the design's premise that degeneration gives
+up MSG. Only their common-mode MSG is lower with the coils, by 0.18 to
+0.39 dB.
+
+The mu bench records mu to 30.2 GHz, although the specification's band
+ends at 10 GHz. Above 10 GHz, with every coil in place, every stage stays
+above 1 at every corner, but two fall below 1.05. The output units'
+differential mu dips to 1.046 near 17.8 GHz at fast (1.058 at typ), and
+the driver's differential mu falls to between 1.016 and 1.026 at 30.2 GHz.
+
+.. figure:: mu_fast.png
+   :width: 95 %
+
+   Edwards mu of each stage in place against frequency from 0.5 to
+   30.2 GHz at fast, the corner that binds, in differential mode (above)
+   and common mode (below), with the sources on their coils (left) and
+   tied to VSS (right), in the view "extracted core". The four output
+   units lie on one line. The dotted line marks 10 GHz, the end of the
+   specification's band, and the dashed line mu = 1.05. Made by ``make mu
+   CORNER=fast`` on commit e4d4141. The plot is generated by ``make plots``
+   with doc/plots/mu.gp.
+
+8 Wake-up and power-down
+========================
+
+The macro wakes from power-down on a rising EN. pq_seq synchronises EN to
+CLK and steps bias, driver and output stage on one clock cycle apart, and
+asserts READY four cycles after the output stage. A falling EN steps the
+stages off in reverse order. The wake-up figures of the CI run on commit
+8158584 are given in the following table, at full drive, with EN rising
+1 ns after a CLK edge (the longest wait of the synchroniser), in the view
+"extracted core" with pq_seq in d_cosim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 9 9 9 9
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+   * - EN edge to envelope within 0.5 dB of final (ns)
+     - at most 300
+     - 132.1
+     - 134.6
+     - 134.2
+     - 130.5
+   * - EN edge to READY (ns)
+     -
+     - 250.5
+     - 250.5
+     - 250.5
+     - 250.5
+   * - Envelope at READY against final (dB)
+     -
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.000
+   * - Pout after wake-up (dBm)
+     - at least 12
+     - 15.43
+     - 13.24
+     - 15.04
+     - 16.89
+
+A burst started at READY therefore starts with a settled envelope at every
+corner. In power-down, with CLK running, the macro draws 2.14 uA at the
+fast corner, 1.32 V and 85 C, against a limit of 10 uA, in the same CI run.
+That figure leaves out the sequencer's idle current, as section 4 states.
+
+The wake-up at typ was run again by ``make wake CORNER=typ`` on commit
+7516910, in the same view, and gave the same settling time of 132.1 ns.
+In that run BIAS_EN, DRV_EN and PA_EN cross half the supply 63.0, 94.3 and
+125.5 ns after the EN edge, and READY 250.5 ns after it. The plot below is
+made from that run.
+
+.. figure:: wake.png
+   :width: 90 %
+
+   Wake-up at full drive at typ, in the view "extracted core" with pq_seq
+   in d_cosim. Above, the amplitude of the fundamental at RFOUT, one value
+   a carrier cycle. Below, EN, the three enables at pq_top and READY, each
+   drawn at its own offset. Made by ``make wake CORNER=typ`` on commit
+   7516910. The plot is generated by ``make plots`` with doc/plots/wake.gp
+   from the table that tools/post_wake.tcl writes in the run folder.
+
+9 Layout
+========
+
+The output-stage core, pq_core, is drawn in Magic by layout/pq_core.tcl and
+is 269.8 um square. The four output units sit at its four sides, each
+mirrored so that its drain pair faces its combiner primary and its gate
+pair faces the core's centre. Each unit's two devices are interdigitated
+and surrounded by a substrate ring, and drains and sources run on
+TopMetal1. The coils and transformers lie outside the core.
+
+.. figure:: pq_core_layout.png
+   :width: 70 %
+
+   The drawn core pq_core with the kit's layer colours, in the view
+   "layout". The plot is generated by ``make layout`` with layout/plot.py
+   from the core drawn on commit a668ed3, whose layout script is unchanged
+   since.
