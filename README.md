@@ -73,9 +73,10 @@ crossings of the corners are in doc/crossings.rst.
 ## Use
 
 The project needs the machine's ngspice (with Icarus Verilog's libvvp for
-d_cosim), xschem, Icarus Verilog, Magic, Tcl with tcllib, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
-whose last line is SIGNOFF PASS is signed off.
+d_cosim), xschem, Icarus Verilog, Magic, Tcl with tcllib, gnuplot (Debian's
+gnuplot-nox, for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 Set up and run the main job (the input-power sweep at 2.44 GHz):
 
@@ -85,13 +86,24 @@ Run the tests and the sign-off (what CI runs through `.ci/run`):
 
     make test
 
-Other runs: `make mu CORNER=slow` (S-parameters from 0.5 to 10 GHz and
-the mu and MSG table), `make wake TEMP=-40` (enable edge to settled
-envelope with the sequencer in d_cosim), `make layout` (Magic draws the
-output-stage core, which is then checked for DRC and LVS, extracted, and
-plotted in doc/pq_core_layout.png), `make kick` (the ring-down after a
-kick into an output gate and into VDD, with trapezoidal integration).
-`make model` is not built yet and stops with an error.
+The user runs take CORNER (typ, slow, cold or fast; typ by default), and
+the simulated ones also TEMP and VDD. Each keeps its run folder under
+`build/signoff/runs/`, named after the target and its conditions, and ends
+as listed in the following table.
+
+| Target | Run | Printed at the end |
+|---|---|---|
+| `make mu CORNER=X` | S-parameters of the driver and each output unit in place, 0.5 to 30.2 GHz, with and without degeneration | the mu and MSG table: for each stage, sources on their coils and tied to VSS, the lowest mu in both modes from 0.5 to 10 GHz and MSG at 2.44 GHz in both modes |
+| `make wake CORNER=X` | EN edge at full drive with the sequencer in d_cosim | the settling time, the envelope error at READY, the drift after EN + 300 ns and Pout after wake-up |
+| `make pout CORNER=X` | input-power sweep from -30 to +3 dBm at 2.44 GHz, 910 carrier cycles | Psat, P1dB, the largest PAE, the small-signal gain, and Pin, Pout, gain, PAE and supply current at each 1 dB step |
+| `make layout` | Magic draws the output-stage core, plotted in doc/pq_core_layout.png | the DRC, LVS and core_mu results of the core's sign-off and its verdict |
+| `make model CORNER=X` | fits the SystemVerilog model from this corner's block runs | the fitted parameters and the model's agreement with the transistors |
+| `make plots` | gnuplot on the runs of make pout at typ and slow, make mu at fast and make wake at typ | the plots that it wrote in doc/; it fails when one of those runs is missing |
+
+`make kick` runs the ring-down after a kick into an output gate and into
+VDD with trapezoidal integration, and `make psat`, `make gain`, `make pdown`
+and `make vreg` run one sign-off bench each. `make model` is not built yet
+and stops with an error. The datasheet is doc/datasheet.rst.
 
 ## Files
 
