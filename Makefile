@@ -12,6 +12,9 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 SEQUENCER  := build/seq/pq_seq
+ROUTED     := build/flow/results/ihp-sg13g2/pq_seq/base/6_final_cells.v
+SEQ_CELLS  := build/seq/pq_seq_cells.spice
+STDCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_MAG   := build/layout/pq_core.mag
 FOLDED     := build/extracted/pq_core_folded.spice
@@ -21,10 +24,10 @@ comma := ,
 AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
 ATARG := $(if $(AT),--at $(subst $() $(),$(comma),$(AT)))
 
-.PHONY: all build netlists sequencer folded mu wake pout gain psat pdown vreg kick layout model test clean
+.PHONY: all build netlists sequencer cells folded mu wake pout gain psat pdown vreg kick layout model test clean
 all: build
 
-build: netlists sequencer folded
+build: netlists sequencer cells folded
 
 # ---------------------------------------------------------------- netlists
 
@@ -47,6 +50,17 @@ sequencer: $(SEQUENCER)
 $(SEQUENCER): rtl/pq_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The routed sequencer for the pdown bench, through the flow once.
+cells: $(SEQ_CELLS)
+
+$(ROUTED): rtl/pq_seq.sv flow/pq_seq.tcl
+	rm -rf build/flow
+	tclsh flow/pq_seq.tcl build/flow
+
+$(SEQ_CELLS): $(ROUTED) tools/cells_spice.tcl
+	@mkdir -p $(@D)
+	tclsh tools/cells_spice.tcl $< $(STDCELLS) $@ clk rst_n en bias_en drv_en pa_en fast ready VDD VSS
 
 # ---------------------------------------------------------------- core layout
 

@@ -1,6 +1,6 @@
 pdown: supply current in power-down with CLK running
 * ------------------------------------------------------------------------------
-* pdown.sp   power-down supply current, pq_seq in d_cosim
+* pdown.sp   power-down supply current, pq_seq as routed cells
 * ------------------------------------------------------------------------------
 
 .include $ROOT/design/pq_coil.sp
@@ -8,6 +8,7 @@ pdown: supply current in power-down with CLK running
 .include $ROOT/design/pq_comb.sp
 .include $ROOT/design/pq_out.sp
 .include $ROOT/design/pq_top.sp
+.include $ROOT/build/seq/pq_seq_cells.spice
 
 .param tclk = 31.25n
 
@@ -29,22 +30,13 @@ Vclk  clk   0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
 Vrst  rst_n 0 pwl(0 {vdd} 2n {vdd} 3n 0 12n 0 13n {vdd})
 Ven   en    0 0
 
-* thresholds 2 uV apart, as in the wake bench
-.model seq_in adc_bridge(in_low = {vdd / 2 - 1u} in_high = {vdd / 2 + 1u}
-+ rise_delay = 10p fall_delay = 10p)
-.model seq_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n
-+ input_load = 1f)
-.model seq_logic d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pq_seq"]
+* ---------------------------------------------------------------- sequencer
 
-Ain   [clk rst_n en] [clk_d rst_n_d en_d] seq_in
-Aseq  [clk_d rst_n_d en_d] [bias_d drv_d pa_d fast_d ready_d] seq_logic
-Aout  [bias_d drv_d pa_d fast_d ready_d] [bias_o drv_o pa_o fast_o ready] seq_out
-
-Rbias bias_o bias_en 1k
-Rdrv  drv_o  drv_en  1k
-Rpa   pa_o   pa_en   1k
-Rfast fast_o fast    1k
-Rrdy  ready  0       1Meg
+* The routed pq_seq in the kit's cells, fed from the macro's VDD behind the
+* bench's 1 nH and 0.2 ohm; Vseq carries its share alone.
+Vseq  vdd   vdd_seq 0
+Xseq  clk rst_n en bias_en drv_en pa_en fast ready vdd_seq vss pq_seq
+Rrdy  ready 0       1Meg
 
 * ---------------------------------------------------------------- RF, no carrier
 
@@ -60,7 +52,10 @@ set num_threads=1
 * 40 CLK cycles; the current is averaged over the last 16
 tran 0.1n 1.25u
 meas tran i_sup avg i(vsup) from=750n to=1.25u
+meas tran i_seq avg i(vseq) from=750n to=1.25u
 let idd_ua = -i_sup * 1e6
+let seq_idd_ua = i_seq * 1e6
 echo "idd_ua = $&idd_ua"
+echo "seq_idd_ua = $&seq_idd_ua"
 .endc
 .end

@@ -22,6 +22,8 @@ module pq_seq (
     logic       gate_enable;
     logic       gate_latched;
     logic       gated_clk;
+    logic       step_up;
+    logic       step_down;
     logic [1:0] count;
 
     // ---------------------------------------------------------------- synchroniser
@@ -52,9 +54,14 @@ module pq_seq (
 
     // ---------------------------------------------------------------- steps
 
-    // bias_en samples the first stage directly, so it rises on the second
-    // edge after EN. On the way down each stage holds until the one after it
-    // has dropped.
+    // The stages form a thermometer code that moves one step a cycle, so a
+    // stage is never on without the ones before it, whatever EN does. bias_en
+    // samples the first synchroniser flop directly and rises on the second
+    // edge after EN. While the two synchroniser flops disagree the code
+    // holds, so on the way down pa_en drops one edge after READY.
+    assign step_up   = sync_first;
+    assign step_down = !sync_first && !sync_second;
+
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             bias_en <= 1'b0;
@@ -62,12 +69,16 @@ module pq_seq (
             pa_en   <= 1'b0;
             fast    <= 1'b0;
         end else begin
-            bias_en <= sync_first | drv_en;
-            drv_en  <= sync_second ? bias_en : pa_en;
-            pa_en   <= sync_second & drv_en;
-            fast    <= (sync_first & ~bias_en)
-                     | (sync_second & bias_en & ~drv_en)
-                     | (sync_second & drv_en & ~pa_en);
+            if (step_up) begin
+                bias_en <= 1'b1;
+                drv_en  <= bias_en;
+                pa_en   <= drv_en;
+            end else if (step_down) begin
+                bias_en <= drv_en;
+                drv_en  <= pa_en;
+                pa_en   <= 1'b0;
+            end
+            fast <= step_up && !pa_en;
         end
     end
 
@@ -77,7 +88,7 @@ module pq_seq (
         if (!rst_n) begin
             count <= 2'd0;
             ready <= 1'b0;
-        end else if (pa_en && sync_second) begin
+        end else if (pa_en && sync_first) begin
             if (!ready) begin
                 if (count == 2'(READY_CYCLES - 1)) ready <= 1'b1;
                 else count <= count + 2'd1;

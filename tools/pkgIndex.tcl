@@ -3,17 +3,18 @@
 # ------------------------------------------------------------------------------
 
 foreach {name file} {
-    pq::cmath      cmath.tcl
-    pq::touchstone touchstone.tcl
-    pq::stability  stability.tcl
-    pq::rawfile    rawfile.tcl
-    pq::envelope   envelope.tcl
-    pq::stress     stress.tcl
-    pq::passivity  passivity.tcl
-    pq::fold       fold.tcl
-    pq::ring       ring.tcl
-    pq::mu         mu.tcl
-    pq::netlist    netlist.tcl
+    pq::cmath       cmath.tcl
+    pq::touchstone  touchstone.tcl
+    pq::stability   stability.tcl
+    pq::rawfile     rawfile.tcl
+    pq::envelope    envelope.tcl
+    pq::stress      stress.tcl
+    pq::passivity   passivity.tcl
+    pq::fold        fold.tcl
+    pq::ring        ring.tcl
+    pq::mu          mu.tcl
+    pq::netlist     netlist.tcl
+    pq::cells_spice cells_spice.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -73,7 +73,8 @@ crossings of the corners are in doc/crossings.rst.
 ## Use
 
 The project needs the machine's ngspice (with Icarus Verilog's libvvp for
-d_cosim), xschem, Icarus Verilog, Magic, Tcl with tcllib, the IHP SG13G2 kit under
+d_cosim), xschem, Icarus Verilog, Magic, OpenROAD with its flow scripts
+under `$FLOW_HOME` and Yosys, Tcl with tcllib, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off.
 
@@ -99,6 +100,7 @@ kick into an output gate and into VDD, with trapezoidal integration).
 |---|---|
 | design/ | xschem leaves (pq_bias, pq_vreg, pq_drv, pq_ua, pq_core) and SPICE levels (pq_coil, pq_split, pq_comb, pq_out, pq_top) |
 | rtl/ | pq_seq, the wake-up sequencer |
+| flow/ | the script that takes pq_seq through the kit's OpenROAD flow |
 | bench/ | ngspice benches for the sign-off rows and the user runs |
 | layout/ | the Magic script of the output-stage core and its plot |
 | tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, ring-down, the folding of the extracted core |
