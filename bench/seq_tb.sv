@@ -11,34 +11,34 @@ module seq_tb;
     localparam real TOLERANCE   = 0.001;    // ns, step times
     localparam int  SEED        = 7331;
 
-    logic clk           = 1'b0;
-    logic rst_n         = 1'b1;
-    logic en            = 1'b0;
-    logic clock_running = 1'b1;
-    logic bias_en;
-    logic drv_en;
-    logic pa_en;
-    logic fast;
-    logic ready;
+    logic       clk             = 1'b0;
+    logic       rst_n           = 1'b1;
+    logic       en              = 1'b0;
+    logic       clock_running   = 1'b1;
+    logic       bias_en;
+    logic       drv_en;
+    logic       pa_en;
+    logic       fast;
+    logic       ready;
 
-    real  vdd          = 1.2;
-    real  in_amplitude = 0.894;             // full drive, 0 dBm available
-    real  out_amplitude;
-    real  idd;
+    real        vdd             = 1.2;
+    real        in_amplitude    = 0.894;    // full drive, 0 dBm available
+    real        out_amplitude;
+    real        idd;
 
-    int   failures        = 0;
-    int   unknown_outputs = 0;
-    int   seed            = SEED;
+    int         failures        = 0;
+    int         unknown_outputs = 0;
+    int         seed            = SEED;
 
-    real  last_edge    = -1.0;
-    real  bias_rise    = -1.0;
-    real  drv_rise     = -1.0;
-    real  pa_rise      = -1.0;
-    real  fast_rise    = -1.0;
-    real  fast_fall    = -1.0;
-    real  ready_rise   = -1.0;
-    real  ready_amplitude;
-    int   gated_edges  = 0;
+    real        last_edge       = -1.0;
+    real        bias_rise       = -1.0;
+    real        drv_rise        = -1.0;
+    real        pa_rise         = -1.0;
+    real        fast_rise       = -1.0;
+    real        fast_fall       = -1.0;
+    real        ready_rise      = -1.0;
+    real        ready_amplitude;
+    int         gated_edges     = 0;
     logic [2:0] stages_before;
     logic [2:0] stages_moved;
 

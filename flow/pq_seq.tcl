@@ -60,11 +60,12 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 # ---------------------------------------------------------------- flow configuration
 
 # Fill cells alone: decap cells break rule M1.b. The clock tree is built on
-# the gated clock alone: CLK runs in power-down, and a tree on it, with the
-# buffers that balance it against the gated branch, drew 9 uA of the
-# sequencer's 9.5 uA at the fast corner and 85 C. CLK reaches the
-# synchroniser, the gate's latch and its AND gate straight from the pin. The
-# cell library's fanout limit of 8 binds the gated tree's leaves.
+# the gated clock alone, because CLK runs in power-down: with a tree on CLK,
+# and the buffers that balanced it against the gated branch, the pdown bench
+# gave the sequencer 9.5 uA at the fast corner and 85 C, against 3.7 uA
+# without. CLK reaches the synchroniser, the gate's latch and its AND gate
+# straight from the pin. The cell library's fanout limit of 8 binds the
+# gated tree's leaves.
 write_text $out/config.mk [string map [list @ROOT@ $root @OUT@ $out @LIB@ $lib] {
 export DESIGN_NAME       = pq_seq
 export DESIGN_NICKNAME   = pq_seq
