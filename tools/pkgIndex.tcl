@@ -14,6 +14,7 @@ foreach {name file} {
     pq::ring       ring.tcl
     pq::mu         mu.tcl
     pq::netlist    netlist.tcl
+    pq::fit        ../model/fit.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
