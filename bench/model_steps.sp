@@ -60,9 +60,10 @@ let idd_op = -i(vsup) * 1e6
 echo "op: idd $&idd_op uA in power-down"
 
 * The last step's settling is followed for 100 ns. With no carrier a step
-* of 20 ps resolves the 1 ns edges.
-save v(bias_en) v(drv_en) v(pa_en) v(xtop.vg_drv) v(xtop.vd_drv) v(xtop.g1p) vsup#branch
-tran 20p 167.5n 0 20p
+* of 50 ps resolves the 1 ns edges: at typ it gave the delays and time
+* constants of a 20 ps step within 0.3 % for 40 % of the CPU.
+save v(bias_en) v(drv_en) v(pa_en) v(xtop.vg_drv) v(xtop.g1p) vsup#branch
+tran 50p 167.5n 0 50p
 write model_steps.raw
 .endc
 .end

@@ -374,7 +374,7 @@ proc ::pq::fit::read_stage {path} {
 # drv_en is followed on VG_DRV, not on the driver's feed, which dips before
 # the regulator takes hold. pa_en is followed on an output gate's bias.
 proc ::pq::fit::read_steps {path} {
-    set names {v(bias_en) v(drv_en) v(pa_en) v(xtop.vg_drv) v(xtop.vd_drv) v(xtop.g1p) i(vsup)}
+    set names {v(bias_en) v(drv_en) v(pa_en) v(xtop.vg_drv) v(xtop.g1p) i(vsup)}
     set raw [::pq::rawfile::read $path $names]
     set times [::pq::rawfile::vector $raw time]
     set times [lmap t $times {expr {abs($t)}}]
