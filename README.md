@@ -65,10 +65,14 @@ The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 stretch goal is met at typ (15.41 dBm at 31.1 %). The drawn core is
 269.8 um square, with zero DRC errors and an LVS match for Magic's
 extraction and for the folded one, and the planted faults (sources tied to
-VSS, a finger with no gate contact) are caught. The model's agreement, the
-sequencer's bench and its flow are not built yet and stand in
-`signoff/pending`, which CI prints after the sign-off. Figures at the
-crossings of the corners are in doc/crossings.rst.
+VSS, a finger with no gate contact) are caught. The model's output power
+agrees with the chain sweep on the extracted core within 0.28 dB at typ,
+0.37 dB at slow, 0.42 dB at cold and 0.23 dB at fast (limit 0.5 dB; the
+model bench through `signoff sim` at each corner, not yet a CI run), and a
+reversed interstage secondary moves it to 7.35 dB at typ. The sequencer's
+bench and its flow are not built yet and stand in `signoff/pending`, which
+CI prints after the sign-off. Figures at the crossings of the corners are
+in doc/crossings.rst.
 
 ## Use
 
@@ -91,7 +95,9 @@ envelope with the sequencer in d_cosim), `make layout` (Magic draws the
 output-stage core, which is then checked for DRC and LVS, extracted, and
 plotted in doc/pq_core_layout.png), `make kick` (the ring-down after a
 kick into an output gate and into VDD, with trapezoidal integration).
-`make model` is not built yet and stops with an error.
+`make model CORNER=slow` (the model bench: block runs, fit and the
+model's sweep against the transistors; the fitted parameters are copied to
+build/model/slow.params, and at typ also to model/pq_model_typ.params).
 
 ## Files
 
@@ -99,6 +105,7 @@ kick into an output gate and into VDD, with trapezoidal integration).
 |---|---|
 | design/ | xschem leaves (pq_bias, pq_vreg, pq_drv, pq_ua, pq_core) and SPICE levels (pq_coil, pq_split, pq_comb, pq_out, pq_top) |
 | rtl/ | pq_seq, the wake-up sequencer |
+| model/ | pq_model, the real-number model; its fit; the typical corner's parameters |
 | bench/ | ngspice benches for the sign-off rows and the user runs |
 | layout/ | the Magic script of the output-stage core and its plot |
 | tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, ring-down, the folding of the extracted core |
