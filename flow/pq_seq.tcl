@@ -135,6 +135,12 @@ write_verilog -include_pwr_gnd $results/6_final_cells.v
 
 set started [clock milliseconds]
 cd $out
+
+# The flow's steps must run in order; a parallel make that calls this
+# script would otherwise hand its job slots down.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
 if {[catch {exec make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$out/config.mk \
         WORK_HOME=$out > $out/flow.log 2>@1}]} {
     puts stderr "pq_seq.tcl: the flow failed, see $out/flow.log"
