@@ -21,8 +21,7 @@ was drawn.
 ==========
 
 The table gives each finding with its failing case, its severity, the fix
-and the test or run that covers it. Where the covering part is not built
-yet, the entry names the row of ``signoff/pending`` that holds it.
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +64,10 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - serious
      - Only the two synchroniser flops of pq_seq see CLK in power-down; the
        rest is clock-gated.
-     - ``pdown`` with the routed pq_seq (pending: the figure leaves out the
-       sequencer until it is routed)
+     - ``pdown`` with pq_seq as the routed kit cells on the macro's VDD
+       and CLK running (fast, 85 °C: 5.91 µA in all, 3.73 µA of it the
+       sequencer's, in ``signoff sim``). The flow's clock tree is built on
+       the gated clock only, because a tree on CLK drew 9.5 µA
    * - R5
      - About 100 mA stopping in under 1 ns into 1 nH rings VDD up by 0.2 to
        0.35 V, past the lv rating.
@@ -81,7 +82,8 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - serious
      - pq_core gets a configuration of kind analog with locked limits of
        its own before drawing starts.
-     - pending (``pq_core_layout``)
+     - ``signoff/pq_core.toml`` (DRC, LVS, core_mu) and its gate_contact
+       fault
    * - R7
      - A separate output register put pa_en at 186.5 ns and READY before
        the envelope had settled.
@@ -89,26 +91,32 @@ yet, the entry names the row of ``signoff/pending`` that holds it.
      - bias_en samples the first synchroniser stage; drv_en and pa_en
        follow one and two cycles later, READY four cycles after pa_en.
      - ``wake`` (t_settle_ns, ready_error_db); the sequencer bench
-       (pending)
+       ``seq`` checks 61.5, 92.75, 124 and 249 ns and the envelope at
+       READY (seq_bench)
    * - R8
      - A driver block run loaded only by gates that do not swing sets
        pq_split's resonance near 2.83 GHz, and the model's Pout 1.3 to
        6 dB low.
      - serious
      - The driver's block run has the whole pq_out behind it.
-     - model_agreement (pending: the model is not built yet)
+     - model_agreement at every corner: the model bench's chain run
+       (``bench/model_chain.sp``) is the whole pq_top
    * - R9
      - The reversed-secondary fault would also fail a model of fixed
        numbers.
      - minor
      - The model's agreement at four corners whose Psat differs by more
        than 1 dB, and a known-answer test of the fit.
-     - pending (the model and its fit)
+     - model_agreement at four corners whose Psat spans 13.2 to
+       16.8 dBm, ``tests/fit.test`` (a Rapp curve's parameters recovered,
+       a factor of 2 in the gain data moves the gain by 6.02 dB), and the
+       reversed_split fault, 7.35 dB apart at typ on a patched copy
    * - R10
      - About 89,000 carrier cycles of whole-macro transient a CI run.
      - minor
      - pout runs only from make; counts are capped (psat 120 cycles, wake
-       2,930, each model sweep 900).
+       2,930). The model's two sweeps take 180 cycles each, 360 a corner,
+       against S1's 600.
      - the wall time of the CI run
    * - C1
      - A core_mu row on the drawn core alone cannot pass. A device at 2 mA

@@ -370,3 +370,86 @@ combiner's common-mode damping the output units stay at 1.079 (dm) and
 driver, whose mu_dm falls to 1.041 at fast. The fault now names
 mu_drv_dm. Shown by ``signoff sim`` of mu at the fast corner on a patched
 copy.
+
+6 Sequencer, model and user runs
+================================
+
+6.1 Driver on without bias after a short EN pulse
+-------------------------------------------------
+
+An EN pulse caught by one CLK edge gave bias_en for one cycle and then
+drv_en alone, because drv_en's next state followed the second synchroniser
+flop while bias_en followed the first. The stages are now a thermometer
+code that moves one step a cycle and holds while the two synchroniser flops
+disagree, so no stage is ever on without the ones before it. On the way
+down READY now drops one cycle before pa_en. The rising sequence is
+unchanged edge for edge. Shown by the sequencer bench ``seq`` (bench/seq_tb.sv).
+
+6.2 Power-down current with the routed sequencer
+------------------------------------------------
+
+With pq_seq as routed kit cells in the pdown bench, the macro drew
+11.77 uA at the fast corner and 85 C, 9.53 uA of it in the sequencer. The
+stock clock tree had put eight buffers and two dummy loads on the
+free-running CLK, and the sequencer alone drew 0.52 uA with CLK stopped,
+so the rest was the tree switching. The flow now builds its clock tree on
+the gated clock only, so CLK reaches the two synchroniser flops, the gate's
+latch and its AND gate directly. The figure is now 5.91 uA, 3.73 uA of it
+the sequencer's, still above the 2.5 uA planned for pq_seq. Shown by
+``signoff sim`` of pdown at fast with temp=85.
+
+6.3 Model error at low drive
+----------------------------
+
+The model reads 0.27 to 0.42 dB high at -20 and -12 dBm at every corner,
+0.42 dB at cold against the limit of 0.5 dB. Two causes add up. The
+class-AB output stage's gain rises by about 0.5 dB before it compresses
+(slow, cold), which a Rapp curve cannot follow, so the fit is about 0.2 dB
+off there. The chain's output gates also carry a common-mode second
+harmonic (5.7 mV against 245 mV differential at -20 dBm, cold), which the
+stage run's pure sinusoid lacks. Adding it to the stage run at four phases
+moved its Pout by -0.15 to +0.15 dB. An AC run gives the same gate-to-output
+gain in both runs (1.519 against 1.521 at cold), so the linear networks
+agree. The fits tried, as the worst error over typ, slow, cold and fast,
+are given in the following table. The third is kept.
+
+=================================================  =====  =====  =====  =====
+Fit                                                typ    slow   cold   fast
+=================================================  =====  =====  =====  =====
+least squares in dB, every stage level             0.273  0.360  0.408  0.255
+8th power of the dB error, every stage level       0.277  0.367  0.424  0.240
+8th power, the levels that the chain reaches       0.275  0.367  0.424  0.234
+stage curve resampled at the chain's amplitudes    0.299  0.391  0.445  0.272
+=================================================  =====  =====  =====  =====
+
+A time step of a fiftieth of the period against a two-hundredth raised the
+chain's Pout by 0.21 dB and the model's by 0.19 dB at -20 dBm and cold, and
+left the agreement unchanged. Shown by the model bench at each corner in
+``signoff sim``.
+
+6.4 The pout sweep's table
+--------------------------
+
+pout_sweep.txt held tens of thousands of rows of garbage. ngspice's wrdata
+paired the 34-point vectors with the transient's time scale and read past
+their end. The sweep is now written from a plot of its own, with Pin as
+its scale. Shown by ``make pout`` at typ.
+
+6.5 The mu sweep's points
+-------------------------
+
+Taking the mu sweep to exactly 30 GHz moved every frequency point, so
+10 GHz, where the output units are worst, was no longer one of them, and
+out_dm_min at typ read 1.1047 instead of 1.1031. The sweep now stops at
+0.5 GHz times 20^(356/260), 30.226 GHz, so its points up to 10 GHz are
+those of the old sweep, and pq::mu fails where either end of the band is
+not a point. Shown by ``make mu`` at every corner, whose row figures equal
+the CI run's.
+
+6.6 Two user runs in one folder
+-------------------------------
+
+``signoff sim`` keeps one run folder a bench and empties it at every run,
+so two corners of one bench could not run at once, and the second wiped
+the first. Each make run now has its own folder under
+build/signoff/runs/, named after the bench and its conditions.

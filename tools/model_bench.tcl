@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 lappend auto_path [file dirname [file normalize [info script]]]
+package require pq::files
 package require pq::fit
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -13,25 +14,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model_bench.tcl: $name unset; run it through signoff"
-        exit 2
-    }
-}
+::pq::files::require_env model_bench.tcl {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD}
 puts "model at $env(SIGNOFF_CORNER): $env(SIGNOFF_VDD) V"
 
 # ---------------------------------------------------------------- decks
@@ -40,7 +23,7 @@ puts "model at $env(SIGNOFF_CORNER): $env(SIGNOFF_VDD) V"
 # signoff supplies, then the rest with $ROOT set.
 proc assemble {bench} {
     global root env
-    set body [lassign [split [slurp [file join $root $bench]] "\n"] title]
+    set body [lassign [split [::pq::files::read_text [file join $root $bench]] "\n"] title]
     set deck [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach line $body {
         lappend deck [string map [list {$ROOT} $root] $line]
@@ -54,7 +37,7 @@ foreach run $runs {
     foreach old [glob -nocomplain -directory [file join $env(SIGNOFF_DIR) $run] *.raw *.log cpu.txt] {
         file delete $old
     }
-    spit [file join $env(SIGNOFF_DIR) $run model_$run.sp] [assemble bench/model_$run.sp]
+    ::pq::files::write_text [file join $env(SIGNOFF_DIR) $run model_$run.sp] [assemble bench/model_$run.sp]
 }
 
 # ---------------------------------------------------------------- runs
@@ -100,7 +83,7 @@ proc finish {run channel} {
         lappend failures "$run: ngspice failed ($message); see $log"
     } else {
         set errors [regexp -all -inline -nocase -line \
-            {^.*(?:\merror\M|aborted|timestep too small|failed).*$} [slurp $log]]
+            {^.*(?:\merror\M|aborted|timestep too small|failed).*$} [::pq::files::read_text $log]]
         if {[llength $errors]} {
             lappend failures "$run: [lindex $errors 0]; see $log"
         }
@@ -123,7 +106,7 @@ if {[llength $failures]} {
 set cpu_total 0.0
 foreach run $runs {
     set path [file join $env(SIGNOFF_DIR) $run cpu.txt]
-    if {[file exists $path] && [regexp {^([0-9.]+) ([0-9.]+)} [slurp $path] -> user system]} {
+    if {[file exists $path] && [regexp {^([0-9.]+) ([0-9.]+)} [::pq::files::read_text $path] -> user system]} {
         set cpu_total [expr {$cpu_total + $user + $system}]
         puts [format "%-6s %6.1f s of CPU" $run [expr {$user + $system}]]
     } else {
@@ -160,7 +143,7 @@ set inputs {}
 foreach step $chain {
     lappend inputs [format %.9g [dict get $step in_amplitude]]
 }
-spit [file join $folder inputs.txt] "[join $inputs \n]\n"
+::pq::files::write_text [file join $folder inputs.txt] "[join $inputs \n]\n"
 if {[catch {
     exec iverilog -g2012 -o [file join $folder sweep] \
         [file join $root model/pq_model.sv] [file join $root model/pq_model_sweep.sv] 2>@1
@@ -169,7 +152,7 @@ if {[catch {
 } message]} {
     fail "model sweep: $message"
 }
-spit [file join $folder sweep.log] $output
+::pq::files::write_text [file join $folder sweep.log] $output
 set model {}
 foreach {- amplitude out idd} [regexp -all -inline -line \
         {^sweep\s+(\S+)\s+(\S+)\s+(\S+)$} $output] {

@@ -16,6 +16,7 @@ foreach {name file} {
     pq::mu          mu.tcl
     pq::netlist     netlist.tcl
     pq::cells_spice cells_spice.tcl
+    pq::files       files.tcl
     pq::fit         ../model/fit.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
