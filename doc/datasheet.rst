@@ -120,12 +120,13 @@ SPICE models in both views, because the kit has no inductor model.
 4 Results at the corners
 ========================
 
-The figures of this section come from the CI run on commit 8158584
-(2026-12-21, ``signoff run`` on each configuration in a clean clone), in
-the view "extracted core" unless a row names another. The limits are the
-specification's rows, and a row that the specification sets at one corner
-only has no figure at the others. The rows of the model, the sequencer's
-bench and its flow have no figure yet and are left out.
+The figures of this section come from the CI run on commit 61041df
+(2026-12-21, ``signoff run`` on each configuration in a clean clone, 24.5
+minutes of wall time and 124 minutes of CPU), in the view "extracted core"
+unless a row names another. Both configurations ended SIGNOFF PASS. The
+limits are the specification's rows, and a row that the specification sets
+at one corner only has no figure at the others. The rows of the sequencer
+and its flow are given in section 9, and the model's in section 10.
 
 The results of the macro's configuration are given in the following table.
 
@@ -250,8 +251,8 @@ The results of the macro's configuration are given in the following table.
      -
      -
      -
-     - 2.14
-     - extracted core, pq_seq in d_cosim
+     - 5.91
+     - extracted core, pq_seq as routed kit cells
    * - Pout after wake-up at typ (dBm)
      - at least 12
      - 15.43
@@ -271,9 +272,9 @@ Two rows are judged over eight fixed-seed mismatch samples of the four unit
 amplifiers and the bias mirrors at typ. Psat lies between 15.32 and
 15.50 dBm against a limit of at least 12 dBm, and the project's own row on
 the stress margin over the same samples lies between 0.084 and 0.127 V
-against at least 0 V. The power-down figure leaves out the sequencer's idle
-current, because pq_seq is simulated in d_cosim, which draws no supply
-current, and is not yet mapped to the kit's standard cells.
+against at least 0 V. The power-down figure includes the sequencer's idle
+current, 3.73 uA of the 5.91 uA, because the pdown testbench runs pq_seq as
+its routed netlist of the kit's standard cells with CLK running.
 
 The project adds four rows of its own on stability in time. Each gives the
 ring 40 to 50 ns after a kick against its first 5 ns, with trapezoidal
@@ -298,9 +299,13 @@ integration, and the worst of the four is given in the following table.
      - -81.3
      - extracted core
 
-The planted fault of the macro's configuration, the output units' sources
-tied to VSS with their coils left out, was caught in the same run by the
-driver's differential mu, which fell to 1.041 at fast.
+The macro's configuration has three planted faults, each a patch applied
+to a copy, and all three were caught in the same run. With the output
+units' sources tied to VSS and their coils left out, the driver's
+differential mu fell to 1.041 at fast. With one unit's interstage secondary
+reversed, the model's Pout lay 7.09 to 7.44 dB from the transistors' at the
+four corners. With the driver and output-stage steps swapped in pq_seq, the
+sequencer's testbench counted 43 failures.
 
 The output-stage core has a configuration of its own. Its drawn layout is
 269.8 um square, and its checks in the same CI run are given in the
@@ -453,12 +458,12 @@ adds the run's Pout. The levels are given in the following table.
      - -32.3
      - -12.5
 
-At the fast corner the third harmonic is 11.4 dB higher against the
-carrier than at typ and reaches -12.5 dBm, so the filter's rejection at
-7.32 GHz must be sized for that corner. Read over 10-cycle windows from cycle 40 on, the same run's
-waveform gives the third harmonic within 0.2 dB of this level, so it is a
-steady figure and not a remnant of the start. No row of the specification
-judges the harmonics.
+At the fast corner the third harmonic is 11.4 dB higher against the carrier
+than at typ and reaches -12.5 dBm, so the filter's rejection at 7.32 GHz
+must be sized for that corner. Read over 10-cycle windows from cycle 40 on,
+the same run's waveform gives the third harmonic within 0.2 dB of this
+level, so it is a steady figure and not a remnant of the start. No row of
+the specification judges the harmonics.
 
 7 Stability
 ===========
@@ -641,7 +646,7 @@ The macro wakes from power-down on a rising EN. pq_seq synchronises EN to
 CLK and steps bias, driver and output stage on one clock cycle apart, and
 asserts READY four cycles after the output stage. A falling EN steps the
 stages off in reverse order. The wake-up figures of the CI run on commit
-8158584 are given in the following table, at full drive, with EN rising
+61041df are given in the following table, at full drive, with EN rising
 1 ns after a CLK edge (the longest wait of the synchroniser), in the view
 "extracted core" with pq_seq in d_cosim.
 
@@ -681,9 +686,9 @@ stages off in reverse order. The wake-up figures of the CI run on commit
      - 16.89
 
 A burst started at READY therefore starts with a settled envelope at every
-corner. In power-down, with CLK running, the macro draws 2.14 uA at the
+corner. In power-down, with CLK running, the macro draws 5.91 uA at the
 fast corner, 1.32 V and 85 C, against a limit of 10 uA, in the same CI run.
-That figure leaves out the sequencer's idle current, as section 4 states.
+That figure includes the routed sequencer's 3.73 uA (section 9).
 
 The wake-up at typ was run again by ``make wake CORNER=typ`` on commit
 7516910, in the same view, and gave the same settling time of 132.1 ns.
@@ -701,8 +706,248 @@ made from that run.
    7516910. The plot is generated by ``make plots`` with doc/plots/wake.gp
    from the table that tools/post_wake.tcl writes in the run folder.
 
-9 Layout
+9 Sequencer
+===========
+
+pq_seq is a two-flop synchroniser, a three-stage thermometer code for the
+enables and a two-bit counter for READY, every flop cleared by RST_N. The
+code moves one step a clock cycle, so a stage is never on without the ones
+before it, and it holds while the two synchroniser flops disagree. In
+power-down only the two synchroniser flops, the clock gate's latch and its
+AND gate see CLK. The step times, with EN rising 1 ns after a CLK edge, are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 44
+
+   * - Output
+     - After the EN edge
+     - Note
+   * - BIAS_EN
+     - 61.5 ns
+     - second CLK edge after EN
+   * - DRV_EN
+     - 92.75 ns
+     - one cycle after BIAS_EN
+   * - PA_EN
+     - 124 ns
+     - one cycle after DRV_EN
+   * - FAST
+     - 61.5 to 155.25 ns
+     - high for the first cycle after each step
+   * - READY
+     - 249 ns
+     - four cycles after PA_EN
+
+When EN falls, READY drops first and PA_EN, DRV_EN and BIAS_EN follow one
+cycle apart. RST_N clears every output at once, asynchronously.
+
+The sequencer's self-checking testbench (bench/seq_tb.sv) runs pq_seq in
+Icarus with pq_model around it, using the model's parameters at typ
+(model/pq_model_typ.params). It checks the step times above, FAST, the
+model's envelope within 0.5 dB of its final value at READY at full drive,
+the reverse order when EN falls, EN dropped in the middle of a wake-up,
+EN pulses shorter than a cycle, the clock stopped for 1 us and restarted,
+a reset burst with every stage on, five wake-ups in a row, and that the
+gated clock is quiet in power-down. Its reset test counts every output
+still unknown after RST_N has been pulsed. The figures of the CI run on
+commit 61041df are given in the following table, with those of the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failures of the self-checking testbench
+     - at most 0
+     - 0
+   * - Outputs unknown after reset
+     - at most 0
+     - 0
+   * - Setup slack, worst of slow and fast (ns)
+     - at least 0
+     - 14.41
+   * - Hold slack, worst of slow and fast (ns)
+     - at least 0
+     - 0.201
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+   * - Derate applied in the timing (%)
+     - at least 5
+     - 5.0
+
+The flow script flow/pq_seq.tcl takes pq_seq through the kit's stock
+OpenROAD flow with the cell library's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners and a 32 MHz clock, and times the routed design
+with OpenSTA at both corners with a derate of 5 % early and late. The
+derate figure is measured by timing the worst paths with and without it.
+The clock tree is built on the gated clock only, so CLK drives no buffer.
+The flow's LVS step fails as installed and is not run. The routed design
+holds 50 cells besides fill, and is written as a SPICE netlist of the
+kit's standard cells by tools/cells_spice.tcl in the build. The pdown
+testbench runs that netlist on the macro's VDD with CLK running, so the
+power-down figure of section 4 includes the sequencer's idle current,
+3.73 uA of the 5.91 uA at the fast corner and 85 C.
+
+10 Model
 ========
+
+pq_model (model/pq_model.sv) is a real-number SystemVerilog model of the
+macro. Its inputs are the four enables, VDD and the input carrier's
+amplitude, and its outputs are the output amplitude and the supply current.
+Each stage follows a Rapp curve
+
+   y = g x / (1 + (g x / a_sat)^(2p))^(1/(2p))
+
+with gain g, saturation amplitude a_sat and smoothness p. The driver stage
+maps the input source's differential EMF to the output gates' differential
+amplitude, and the output stage maps that to the amplitude at RFOUT. VDD
+scales the output stage's saturation amplitude against the VDD of the fit,
+because the driver's feed is regulated. The supply current is the quiescent
+current of each enabled stage plus a quadratic in the output amplitude.
+Each enable starts a delayed first-order settling of what it turns on.
+FAST is an input but is not used, because the fit's enable steps pulse FAST
+as pq_seq does, so its effect is in the fitted delays and time constants.
+
+model/fit.tcl takes every parameter from three block runs at the corner
+being judged. The whole chain (pq_top with its 50 ohm source and load) is
+swept in one transient at eight input powers from -20 to 0 dBm, and gives
+the output gates' amplitude against the input. The output stage (pq_out
+with the bias block and the driver's regulator) is driven at its gates with
+the same sinusoid on every unit, from 0.2 to 1.5 V differential, and gives
+Pout and the supply current against the gate amplitude. A run with no
+carrier steps the enables one clock apart and gives the delays and time
+constants. Each sweep takes 180 carrier cycles, so a corner costs 360
+cycles of transistor transient. The model bench (tools/model_bench.tcl)
+runs the block runs, fits, sweeps the model in Icarus at the chain's input
+powers, and compares the model's Pout with the chain's. The figures of the
+CI run on commit 61041df are given in the following table, in the view
+"extracted core" for the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 9 9 9 9
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+   * - Largest difference of the model's Pout from the transistors' (dB)
+     - at most 0.5
+     - 0.275
+     - 0.367
+     - 0.424
+     - 0.234
+   * - Largest Pout of the chain sweep, at 0 dBm (dBm)
+     -
+     - 15.36
+     - 13.16
+     - 14.97
+     - 16.84
+
+The chain's Psat spans more than 3.5 dB over the four corners while the
+model stays within 0.5 dB at each, so the model follows its block runs and
+not fixed numbers. The fit's known-answer tests (tests/fit.test) recover a
+Rapp curve's parameters from synthetic data and show that a factor of 2 in
+the gain data moves the fitted gain by 6.02 dB. The largest differences lie
+at the lowest input powers, where the model reads high. The class-AB output
+stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
+cannot follow, and the fitted smoothness of the output stage sits at its
+bound of 20, so the model's output stage is close to a hard limiter. The
+sweep at typ from ``make model CORNER=typ`` on commit 61041df is given in
+the following table, in the view "extracted core".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 12 12 12
+
+   * - Pin (dBm)
+     - Gate (V)
+     - Gate, model (V)
+     - Pout (dBm)
+     - Pout, model (dBm)
+     - Supply (mA)
+     - Supply, model (mA)
+   * - -20
+     - 0.252
+     - 0.253
+     - 1.57
+     - 1.84
+     - 34.1
+     - 36.9
+   * - -12
+     - 0.597
+     - 0.594
+     - 8.99
+     - 9.26
+     - 50.5
+     - 51.2
+   * - -8
+     - 0.842
+     - 0.838
+     - 12.25
+     - 12.25
+     - 66.0
+     - 65.0
+   * - -6
+     - 0.957
+     - 0.958
+     - 13.48
+     - 13.41
+     - 74.1
+     - 72.8
+   * - -4
+     - 1.057
+     - 1.062
+     - 14.34
+     - 14.31
+     - 80.8
+     - 80.2
+   * - -2
+     - 1.140
+     - 1.145
+     - 14.93
+     - 14.96
+     - 86.0
+     - 86.5
+   * - -1
+     - 1.178
+     - 1.178
+     - 15.17
+     - 15.20
+     - 88.2
+     - 89.0
+   * - 0
+     - 1.211
+     - 1.206
+     - 15.36
+     - 15.38
+     - 90.2
+     - 91.0
+
+The fitted time constants at typ are 19.0 ns for the bias, 10.1 ns for the
+driver's feed and 3.3 ns for the output stage, with delays of 0, 1.4 and
+0.8 ns. ``make model CORNER=X`` runs the model bench at one corner and
+prints the fitted parameters and both figures. The typical corner's
+parameters are kept in model/pq_model_typ.params for the sequencer's
+testbench.
+
+A planted fault reverses one output unit's interstage secondary. The chain
+sweep sees the cancelled unit, while the output-stage run, whose gates are
+all driven alike, does not, so the model no longer predicts the chain. On a
+patched copy at typ the chain's largest Pout fell to 9.81 dBm while the
+model gave 16.3 dBm, 7.35 dB apart (``signoff sim`` of the model bench),
+and the CI run caught it at every corner, with differences of 7.09 to 7.44
+dB.
+
+11 Layout
+=========
 
 The output-stage core, pq_core, is drawn in Magic by layout/pq_core.tcl and
 is 269.8 um square. The four output units sit at its four sides, each

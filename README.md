@@ -29,14 +29,14 @@ order.
 ## Results
 
 The figures below come from `signoff run signoff/pewter_quad.toml` and
-`signoff run signoff/pq_core.toml` in the CI run of 2026-12-21 (`.ci/run`
-on a clean clone, 19.8 minutes of wall time and 89.2 minutes of CPU), at
-the four corners named below the table. The output-stage core is simulated
-from its drawn layout, extracted by Magic and folded back into the
-schematic's instances with every extracted capacitor (view "extracted
-core"), and every other analog block from its schematic in transistors.
-The rows marked schematic core run the core's schematic in place of its
-extraction.
+`signoff run signoff/pq_core.toml` in the CI run of commit 61041df on
+2026-12-21 (`.ci/run` on a clean clone, 24.5 minutes of wall time and 124
+minutes of CPU), at the four corners named below the table. Both ended
+SIGNOFF PASS. The output-stage core is simulated from its drawn layout,
+extracted by Magic and folded back into the schematic's instances with
+every extracted capacitor (view "extracted core"), and every other analog
+block from its schematic in transistors. The rows marked schematic core run
+the core's schematic in place of its extraction.
 
 | Figure | Limit | typ | slow | cold | fast | View |
 |---|---|---|---|---|---|---|
@@ -55,24 +55,26 @@ extraction.
 | Regulator phase margin (deg) | at least 45 | 81.1 | 86.1 | 86.0 | 76.7 | schematic |
 | EN edge to envelope within 0.5 dB (ns) | at most 300 | 132.1 | 134.6 | 134.2 | 130.5 | extracted core, pq_seq in d_cosim |
 | Pout after wake-up (dBm) | at least 12 | 15.43 | 13.24 | 15.04 | 16.89 | extracted core, pq_seq in d_cosim |
-| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 2.14 | extracted core, without pq_seq's idle current |
+| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 5.91 | extracted core, pq_seq as routed kit cells |
+| Model's Pout against the transistors' (dB) | at most 0.5 | 0.275 | 0.367 | 0.424 | 0.234 | model against extracted core |
 | Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -70.4 | -66.1 | -72.4 | -81.3 | extracted core |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
 -40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
 15.32 and 15.50 dBm and the stress margin between 0.084 and 0.127 V. The
-stretch goal is met at typ (15.41 dBm at 31.1 %). The drawn core is
-269.8 um square, with zero DRC errors and an LVS match for Magic's
-extraction and for the folded one, and the planted faults (sources tied to
-VSS, a finger with no gate contact) are caught. The model's output power
-agrees with the chain sweep on the extracted core within 0.28 dB at typ,
-0.37 dB at slow, 0.42 dB at cold and 0.23 dB at fast (limit 0.5 dB; the
-model bench through `signoff sim` at each corner, not yet a CI run), and a
-reversed interstage secondary moves it to 7.35 dB at typ. The sequencer's
-bench and its flow are not built yet and stand in `signoff/pending`, which
-CI prints after the sign-off. Figures at the crossings of the corners are
-in doc/crossings.rst.
+stretch goal is met at typ (15.41 dBm at 31.1 %). The routed sequencer
+draws 3.73 uA of the power-down figure. Its self-checking testbench with
+the model around it counts 0 failures and 0 unknown outputs after reset,
+and its flow leaves 0 routing violations with 14.41 ns of setup slack and
+0.201 ns of hold slack at the slow and fast corners with a 5 % derate. The
+drawn core is 269.8 um square, with zero DRC errors and an LVS match for
+Magic's extraction and for the folded one. The four planted faults (sources
+tied to VSS, a reversed interstage secondary, swapped sequencer steps and a
+finger with no gate contact) are caught. doc/datasheet.rst holds the whole
+set of figures with its plots, and doc/crossings.rst the figures at the
+crossings of the corners. `signoff/pending` lists what is still open, and
+CI prints it after the sign-off.
 
 ## Use
 
@@ -117,9 +119,9 @@ and `make vreg` run one sign-off bench each. The datasheet is doc/datasheet.rst.
 | rtl/ | pq_seq, the wake-up sequencer |
 | flow/ | the script that takes pq_seq through the kit's OpenROAD flow |
 | model/ | pq_model, the real-number model; its fit; the typical corner's parameters |
-| bench/ | ngspice benches for the sign-off rows and the user runs |
+| bench/ | ngspice benches for the sign-off rows and the user runs, and the sequencer's testbench |
 | layout/ | the Magic script of the output-stage core and its plot |
-| tools/ | measurement code in Tcl: Touchstone, mixed modes, Edwards mu, envelope, stress, passivity, ring-down, the folding of the extracted core |
+| tools/ | measurement code and command benches in Tcl: Touchstone, mixed modes, Edwards mu, envelope, harmonics, stress, passivity, ring-down, the folding of the extracted core, the routed netlist in kit cells |
 | tests/ | tcltest cases; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design failure notes |
+| doc/ | the datasheet with its plots and their gnuplot scripts, design review findings, design failure notes and the crossings |
