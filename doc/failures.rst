@@ -453,3 +453,13 @@ the CI run's.
 so two corners of one bench could not run at once, and the second wiped
 the first. Each make run now has its own folder under
 build/signoff/runs/, named after the bench and its conditions.
+
+6.7 The flow under a parallel build
+-----------------------------------
+
+``make -j4 build`` stopped in the flow with "No rule to make target
+2_1_floorplan.sdc". The flow script's own make inherited the parallel
+build's job slots and ran the flow's steps out of order. The script now
+clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow. Shown by
+``make -j4 build`` from a clean build folder, and by the CI run on commit
+61041df.

@@ -6,6 +6,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]]]
 package require pq::ring
 package require pq::rawfile
+package require pq::files
 
 # The kick's start, a copy of Xshape's t0 in the kick bench.
 set kick 1e-9
@@ -22,9 +23,7 @@ if {![file exists $log]} {
     puts stderr "post_kick.tcl: $log is missing, so the integration method is unknown"
     exit 1
 }
-set channel [open $log r]
-set text [read $channel]
-close $channel
+set text [::pq::files::read_text $log]
 set listed {}
 foreach {- method} [regexp -all -inline -line {^integration: (\S+)} $text] {
     lappend listed $method

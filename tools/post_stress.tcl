@@ -9,6 +9,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]]]
 package require pq::stress
 package require pq::rawfile
+package require pq::files
 
 lassign $argv raw_name folder
 if {$raw_name eq ""} {
@@ -22,9 +23,7 @@ if {![file exists $listing_path]} {
     puts stderr "post_stress.tcl: $listing_path is missing"
     exit 1
 }
-set channel [open $listing_path r]
-set listing [read $channel]
-close $channel
+set listing [::pq::files::read_text $listing_path]
 
 set devices [::pq::stress::devices $listing]
 set wanted {}

@@ -8,14 +8,14 @@ proc fail {message} {
     exit 1
 }
 
+lappend auto_path [file dirname [file normalize [info script]]]
+package require pq::files
+
 proc slurp {path} {
     if {![file exists $path]} {
         fail "$path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::pq::files::read_text $path
 }
 
 lassign $argv bench folder
