@@ -58,9 +58,9 @@ $(ROUTED): rtl/pq_seq.sv flow/pq_seq.tcl
 	rm -rf build/flow
 	tclsh flow/pq_seq.tcl build/flow
 
-$(SEQ_CELLS): $(ROUTED) tools/cells_spice.tcl
+$(SEQ_CELLS): $(ROUTED) flow/cells_spice.tcl
 	@mkdir -p $(@D)
-	tclsh tools/cells_spice.tcl $< $(STDCELLS) $@ clk rst_n en bias_en drv_en pa_en fast ready VDD VSS
+	tclsh flow/cells_spice.tcl $< $(STDCELLS) $@ clk rst_n en bias_en drv_en pa_en fast ready VDD VSS
 
 # ---------------------------------------------------------------- core layout
 
@@ -73,8 +73,8 @@ $(CORE_MAG): layout/pq_core.tcl
 build/extracted/pq_core.spice: $(CORE_MAG) build/netlist/pq_core.spice build/netlist/pq_ua.spice signoff/pq_core.toml
 	signoff extract -D folded= signoff/pq_core.toml pq_core
 
-$(FOLDED): build/extracted/pq_core.spice build/netlist/pq_core.spice tools/fold.tcl
-	tclsh tools/fold.tcl $< build/netlist/pq_core.spice $@
+$(FOLDED): build/extracted/pq_core.spice build/netlist/pq_core.spice layout/fold.tcl
+	tclsh layout/fold.tcl $< build/netlist/pq_core.spice $@
 
 doc/pq_core_layout.png: build/extracted/pq_core.spice layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/extracted/pq_core.gds \
@@ -95,7 +95,7 @@ wake gain psat pdown vreg kick: build
 
 mu pout: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
-	@tclsh tools/print_run.tcl $@ $(RUN)/spec/$@
+	@tclsh bench/print_run.tcl $@ $(RUN)/spec/$@
 
 # The typical corner's parameters are also kept in model/, for the
 # sequencer's bench.

@@ -150,7 +150,7 @@ and the test or run that covers it.
        one extracted wake run near an hour, with CI held to 30 minutes.
      - serious
      - The rows simulate the project's own extraction
-       (``tools/fold.tcl``): the fingers folded back into the schematic's
+       (``layout/fold.tcl``): the fingers folded back into the schematic's
        instances, with all 97 capacitors that Magic extracted. The wake
        runs end 100 cycles after EN + 300 ns.
      - The folded netlist's LVS match in ``signoff/pq_core.toml`` (it
@@ -175,7 +175,7 @@ and the test or run that covers it.
        core is replaced, so the rows labelled schematic would silently
        repeat the extracted figures.
      - serious
-     - ``mu`` is a command bench (``tools/mu_bench.tcl``) that runs one
+     - ``mu`` is a command bench (``bench/mu_bench.tcl``) that runs one
        deck on the core that signoff supplies and one on the schematic
        core renamed pq_core_sch, prints both subcircuit headers and fails
        if either deck fails.

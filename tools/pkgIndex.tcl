@@ -11,11 +11,11 @@ foreach {name file} {
     pq::harmonics   harmonics.tcl
     pq::stress      stress.tcl
     pq::passivity   passivity.tcl
-    pq::fold        fold.tcl
+    pq::fold        ../layout/fold.tcl
     pq::ring        ring.tcl
     pq::mu          mu.tcl
     pq::netlist     netlist.tcl
-    pq::cells_spice cells_spice.tcl
+    pq::cells_spice ../flow/cells_spice.tcl
     pq::files       files.tcl
     pq::fit         ../model/fit.tcl
 } {

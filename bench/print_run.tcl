@@ -8,7 +8,7 @@ proc fail {message} {
     exit 1
 }
 
-lappend auto_path [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::files
 
 proc slurp {path} {

@@ -3,7 +3,7 @@
 # model_bench.tcl   model fit and its agreement with the transistors
 # ------------------------------------------------------------------------------
 
-lappend auto_path [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::files
 package require pq::fit
 

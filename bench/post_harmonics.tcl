@@ -3,7 +3,7 @@
 # post_harmonics.tcl   second and third harmonic at RFOUT
 # ------------------------------------------------------------------------------
 
-lappend auto_path [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::harmonics
 package require pq::rawfile
 

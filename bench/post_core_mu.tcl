@@ -3,7 +3,7 @@
 # post_core_mu.tcl   lowest in-place mu of the output units
 # ------------------------------------------------------------------------------
 
-lappend auto_path [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::mu
 package require pq::rawfile
 

@@ -3,7 +3,7 @@
 # seq_bench.tcl   pq_seq with pq_model in Icarus, self-checking
 # ------------------------------------------------------------------------------
 
-# tclsh tools/seq_bench.tcl [FOLDER]
+# tclsh bench/seq_bench.tcl [FOLDER]
 #
 # Sources are taken from the current folder, which signoff sets to the
 # project's root or to its patched copy; the build goes to FOLDER, or to
@@ -14,7 +14,7 @@ if {[llength $argv] == 1} {
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set out [file normalize $env(SIGNOFF_DIR)]
 } else {
-    puts stderr "usage: tclsh tools/seq_bench.tcl FOLDER"
+    puts stderr "usage: tclsh bench/seq_bench.tcl FOLDER"
     exit 2
 }
 file mkdir $out

@@ -3,7 +3,7 @@
 # fold.tcl   folds extracted fingers into the schematic's instances
 # ------------------------------------------------------------------------------
 
-# tclsh tools/fold.tcl EXTRACTED SCHEMATIC OUTPUT
+# tclsh layout/fold.tcl EXTRACTED SCHEMATIC OUTPUT
 #
 # A group of fingers is folded only when it is exactly the schematic device
 # that shares its terminals, model and length: ng times m fingers, each of
@@ -251,13 +251,13 @@ proc ::pq::fold::slurp {path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tools/fold.tcl EXTRACTED SCHEMATIC OUTPUT"
+        puts stderr "usage: tclsh layout/fold.tcl EXTRACTED SCHEMATIC OUTPUT"
         exit 2
     }
     lassign $argv extracted schematic output
     lassign [::pq::fold::fold [::pq::fold::slurp $extracted] [::pq::fold::slurp $schematic]] netlist summary
     set channel [open $output w]
-    puts $channel "* [file tail $output], written by tools/fold.tcl from $extracted and $schematic"
+    puts $channel "* [file tail $output], written by layout/fold.tcl from $extracted and $schematic"
     puts $channel $netlist
     close $channel
     dict with summary {

@@ -6,7 +6,7 @@
 # Reads devices.txt (ngspice's expanded listing) and the raw file named on
 # the command line from $SIGNOFF_DIR, or from the folder given second.
 
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::stress
 package require pq::rawfile
 package require pq::files

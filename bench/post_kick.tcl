@@ -3,7 +3,7 @@
 # post_kick.tcl   ring-down figures of the two kick runs
 # ------------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::ring
 package require pq::rawfile
 package require pq::files

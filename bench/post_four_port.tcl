@@ -6,7 +6,7 @@
 # Arguments: the raw file and a prefix for the figures. Ports are gate+,
 # gate-, drain+, drain-.
 
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 package require pq::rawfile
 package require pq::touchstone
 package require pq::stability
