@@ -5,11 +5,12 @@
 * lsrc is the degeneration coil at each source, set for mu above 1.05 in both
 * modes. degen = 0 ties the sources to VSS, for the mu table without degeneration.
 .subckt pq_out G1P G1N G2P G2N G3P G3N G4P G4N CLAMP VDD RFOUT VSS degen=1 lsrc=0.5n
++ rgate=1.5
 
 * ------------------------------------------------------------------ core and coils
 
 .if (degen == 1)
-XCORE G1P G1N G2P G2N G3P G3N G4P G4N
+XCORE C1P C1N C2P C2N C3P C3N C4P C4N
 +     D1P D1N D2P D2N D3P D3N D4P D4N
 +     S1P S1N S2P S2N S3P S3N S4P S4N CLAMP VSS pq_core
 
@@ -32,10 +33,25 @@ CW_S3N S3N VSS 10f
 CW_S4P S4P VSS 10f
 CW_S4N S4N VSS 10f
 .else
-XCORE G1P G1N G2P G2N G3P G3N G4P G4N
+XCORE C1P C1N C2P C2N C3P C3N C4P C4N
 +     D1P D1N D2P D2N D3P D3N D4P D4N
 +     VSS VSS VSS VSS VSS VSS VSS VSS CLAMP VSS pq_core
 .endif
+
+* ------------------------------------------------------------------ gate wiring
+
+* Extraction is capacitance only, so the gate wiring's resistance is lumped
+* here, in series with each device's gate pair. rgate is the budget until the
+* drawn network's figure replaces it: 1 ohm inside the core and 0.5 ohm for
+* the run from the core's edge to pq_split.
+RG1P G1P C1P {rgate}
+RG1N G1N C1N {rgate}
+RG2P G2P C2P {rgate}
+RG2N G2N C2N {rgate}
+RG3P G3P C3P {rgate}
+RG3N G3N C3N {rgate}
+RG4P G4P C4P {rgate}
+RG4N G4N C4N {rgate}
 
 * ------------------------------------------------------------------ combiner
 
