@@ -38,15 +38,15 @@ Xvreg vdd vss vref ib_vreg drv_on fb vout pq_vreg
 
 XCIP   rfip inp  cap_cmim w=18u l=18u
 XCIN   rfin inn  cap_cmim w=18u l=18u
-XLINP  inp  lmid pq_coil l=5.5n
-XLINN  lmid inn  pq_coil l=5.5n
+XLINP  inp  lmid vss pq_coil l=5.5n
+XLINN  lmid inn  vss pq_coil l=5.5n
 XRCM   lmid vg_drv vss rppd w=4u l=1.27u
 Rrfp   rfip 0 50
 Rrfn   rfin 0 50
 
 Xdrv   inp inn dp dn sp sn vg_drv drv_clamp vss pq_drv
-XLSP   sp vss pq_coil l=0.3n
-XLSN   sn vss pq_coil l=0.3n
+XLSP   sp vss vss pq_coil l=0.3n
+XLSN   sn vss vss pq_coil l=0.3n
 
 * the probe reads the current that the regulator delivers to the tap
 Vprobe vout tap 0

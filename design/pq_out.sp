@@ -14,14 +14,14 @@ XCORE C1P C1N C2P C2N C3P C3N C4P C4N
 +     D1P D1N D2P D2N D3P D3N D4P D4N
 +     S1P S1N S2P S2N S3P S3N S4P S4N CLAMP VSS pq_core
 
-XLS1P S1P VSS pq_coil l={lsrc}
-XLS1N S1N VSS pq_coil l={lsrc}
-XLS2P S2P VSS pq_coil l={lsrc}
-XLS2N S2N VSS pq_coil l={lsrc}
-XLS3P S3P VSS pq_coil l={lsrc}
-XLS3N S3N VSS pq_coil l={lsrc}
-XLS4P S4P VSS pq_coil l={lsrc}
-XLS4N S4N VSS pq_coil l={lsrc}
+XLS1P S1P VSS VSS pq_coil l={lsrc}
+XLS1N S1N VSS VSS pq_coil l={lsrc}
+XLS2P S2P VSS VSS pq_coil l={lsrc}
+XLS2N S2N VSS VSS pq_coil l={lsrc}
+XLS3P S3P VSS VSS pq_coil l={lsrc}
+XLS3N S3N VSS VSS pq_coil l={lsrc}
+XLS4P S4P VSS VSS pq_coil l={lsrc}
+XLS4N S4N VSS VSS pq_coil l={lsrc}
 
 * estimated wire capacitance of the source runs to the coils
 CW_S1P S1P VSS 10f

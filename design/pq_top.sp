@@ -10,8 +10,8 @@
 * the common mode and leaves the differential mode alone.
 XCIP   RFIP  INP  cap_cmim w=18u l=18u
 XCIN   RFIN  INN  cap_cmim w=18u l=18u
-XLINP  INP   LMID pq_coil  l=5.5n
-XLINN  LMID  INN  pq_coil  l=5.5n
+XLINP  INP   LMID VSS pq_coil  l=5.5n
+XLINN  LMID  INN  VSS pq_coil  l=5.5n
 XRCM   LMID  VG_DRV VSS rppd w=4u l=1.27u
 
 * ------------------------------------------------------------------ bias and feed
@@ -21,8 +21,8 @@ XVREG  VDD VSS VREF IB_VREG DRV_ON VD_DRV VD_DRV pq_vreg
 
 * ------------------------------------------------------------------ driver
 XDRV   INP INN DP DN SP SN VG_DRV DRV_CLAMP VSS pq_drv
-XLSP   SP  VSS pq_coil l=0.3n
-XLSN   SN  VSS pq_coil l=0.3n
+XLSP   SP  VSS VSS pq_coil l=0.3n
+XLSN   SN  VSS VSS pq_coil l=0.3n
 
 * ------------------------------------------------------------------ interstage
 XSPLIT DP DN VD_DRV G1P G1N G2P G2N G3P G3N G4P G4N VG_OUT VSS pq_split
