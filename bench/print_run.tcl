@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# print_run.tcl   summary of a make mu or make pout run
+# print_run.tcl   summary of a user run
 # ------------------------------------------------------------------------------
 
 proc fail {message} {
@@ -18,19 +18,85 @@ proc slurp {path} {
     ::pq::files::read_text $path
 }
 
+set benches {mu pout wake model gain psat pdown vreg kick}
 lassign $argv bench folder
-if {$bench ni {mu pout} || $folder eq ""} {
-    puts stderr "usage: print_run.tcl mu|pout FOLDER"
+if {$bench ni $benches || $folder eq ""} {
+    puts stderr "usage: print_run.tcl [join $benches |] FOLDER"
     exit 2
 }
 
-# One run of signoff sim holds one corner in a folder of its own.
+# One run of signoff sim holds one point in a folder of its own, named after
+# the corner and any conditions given with --at.
 set points [glob -nocomplain -type d -directory $folder *]
 if {[llength $points] != 1} {
     fail "$folder holds [llength $points] runs where one is expected"
 }
 set point [lindex $points 0]
-set corner [file tail $point]
+
+# ---------------------------------------------------------------- conditions
+
+# Plain decks carry the corner in run.sp, command benches in header.spice.
+set header ""
+foreach name {run.sp header.spice} {
+    if {[file exists [file join $point $name]]} {
+        set header [slurp [file join $point $name]]
+        break
+    }
+}
+set condition [dict create]
+foreach {key pattern} {
+    lv    {cornerMOSlv\.lib\s+mos_(\w+)}
+    hv    {cornerMOShv\.lib\s+mos_(\w+)}
+    res   {cornerRES\.lib\s+res_(\w+)}
+    temp  {^\.temp\s+(\S+)}
+    vdd   {^\.param\s+vdd\s*=\s*(\S+)}
+} {
+    if {![regexp -line -nocase $pattern $header - value]} {
+        fail "no $key in the run's deck or header in $point"
+    }
+    dict set condition $key $value
+}
+set process [dict get $condition lv]
+if {[dict get $condition hv] ne $process} {
+    set process "lv [dict get $condition lv], hv [dict get $condition hv]"
+}
+set view "schematic core"
+if {[file exists [file join $point cells.spice]] &&
+        [regexp -line {^\*.*pq_core, extracted} [slurp [file join $point cells.spice]]]} {
+    set view "extracted core"
+}
+set ran [format "ran: %s at %s (%s, %s V, %s C, passives %s), %s; run folder %s" \
+    $bench [file tail $point] $process [dict get $condition vdd] [dict get $condition temp] \
+    [dict get $condition res] $view $point]
+
+# ---------------------------------------------------------------- figures
+
+set figures [dict create]
+foreach name {run.log post.log command.log} {
+    set path [file join $point $name]
+    if {[file exists $path]} {
+        foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp $path]] {
+            dict set figures $key $value
+        }
+    }
+}
+
+proc figure {name} {
+    global figures point
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        fail "the run in $point prints no $name"
+    }
+    dict get $figures $name
+}
+
+proc unit {name} {
+    foreach {suffix unit} {_dbm dBm _dbc dBc _db dB _pct % _ma mA _ua uA _mhz MHz _ns ns _deg deg _v V} {
+        if {[string match *$suffix $name]} {
+            return $unit
+        }
+    }
+    return ""
+}
 
 # ---------------------------------------------------------------- mu
 
@@ -40,43 +106,94 @@ if {$bench eq "mu"} {
     }
     puts -nonewline [slurp [file join $point mu_table.txt]]
     puts "mu against frequency to 30 GHz: [file join $point mu_curve_deg.txt] and mu_curve_nodeg.txt"
+    puts $ran
     exit 0
 }
 
 # ---------------------------------------------------------------- pout
 
-set figures [dict create]
-foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [slurp [file join $point run.log]]] {
-    dict set figures $name $value
-}
-foreach name {psat_dbm p1db_dbm pae_max_pct gain_small_db} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        fail "[file join $point run.log] prints no $name"
+if {$bench eq "pout"} {
+    set rows {}
+    foreach line [split [slurp [file join $point pout_sweep.txt]] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [lindex $words 0] eq "pin_dbm"} {
+            continue
+        }
+        if {[llength $words] != 5 || [lsearch -not -exact [lmap word $words {string is double -strict $word}] 1] >= 0} {
+            fail "pout_sweep.txt: bad line '$line'"
+        }
+        lappend rows $words
     }
+    if {[llength $rows] != 34} {
+        fail "pout_sweep.txt holds [llength $rows] steps where 34 are expected"
+    }
+
+    # full drive is 0 dBm available; the sweep goes on to +3 dBm
+    set full {}
+    set largest [lindex $rows 0]
+    set efficient [lindex $rows 0]
+    foreach row $rows {
+        if {abs([lindex $row 0]) < 1e-6} {
+            set full $row
+        }
+        if {[lindex $row 1] > [lindex $largest 1]} {
+            set largest $row
+        }
+        if {[lindex $row 3] > [lindex $efficient 3]} {
+            set efficient $row
+        }
+    }
+    if {$full eq ""} {
+        fail "pout_sweep.txt has no step at 0 dBm"
+    }
+    set pin_gain [lindex $rows 0 0]
+
+    puts "pout: available input power from -30 to +3 dBm at 2.44 GHz"
+    puts [format "  Pout at full drive (0 dBm)      %7.2f dBm, PAE %.1f %%, IDD %.1f mA" \
+        [lindex $full 1] [lindex $full 3] [lindex $full 4]]
+    puts [format "  largest Pout (at %+.0f dBm)        %7.2f dBm" [lindex $largest 0] [lindex $largest 1]]
+    puts [format "  P1dB, output                    %7.2f dBm" [figure p1db_dbm]]
+    puts [format "  largest PAE (at %+.0f dBm)         %7.2f %%" [lindex $efficient 0] [lindex $efficient 3]]
+    puts [format "  small-signal gain (at %+.0f dBm)  %7.2f dB" $pin_gain [figure gain_small_db]]
+    puts [format "%9s %9s %8s %7s %9s" "Pin dBm" "Pout dBm" "gain dB" "PAE %" "IDD mA"]
+    foreach row $rows {
+        lassign $row pin pout gain pae idd
+        puts [format "%9.1f %9.2f %8.2f %7.2f %9.2f" $pin $pout $gain $pae $idd]
+    }
+    puts $ran
+    exit 0
 }
 
-set rows {}
-foreach line [split [slurp [file join $point pout_sweep.txt]] "\n"] {
-    set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] == 0 || [lindex $words 0] eq "pin_dbm"} {
-        continue
-    }
-    if {[llength $words] != 5 || [lsearch -not -exact [lmap word $words {string is double -strict $word}] 1] >= 0} {
-        fail "pout_sweep.txt: bad line '$line'"
-    }
-    lappend rows $words
-}
-if {[llength $rows] != 34} {
-    fail "pout_sweep.txt holds [llength $rows] steps where 34 are expected"
+# ---------------------------------------------------------------- wake
+
+if {$bench eq "wake"} {
+    puts "wake: EN edge with the carrier at full drive, the sequencer in d_cosim"
+    puts [format "  EN edge to envelope within 0.5 dB   %8.2f ns (at most 300)" [figure t_settle_ns]]
+    puts [format "  envelope error at READY             %8.3f dB" [figure ready_error_db]]
+    puts [format "  drift after EN + 300 ns             %8.3f dB" [figure drift_db]]
+    puts [format "  Pout after wake-up                  %8.2f dBm" [figure pout_dbm]]
+    puts "  envelope table: [file join $point wake_envelope.txt]"
+    puts $ran
+    exit 0
 }
 
-puts "pout at $corner: available input power from -30 to +3 dBm at 2.44 GHz"
-puts [format "  Psat                %7.2f dBm" [dict get $figures psat_dbm]]
-puts [format "  P1dB, output        %7.2f dBm" [dict get $figures p1db_dbm]]
-puts [format "  largest PAE         %7.2f %%" [dict get $figures pae_max_pct]]
-puts [format "  small-signal gain   %7.2f dB" [dict get $figures gain_small_db]]
-puts [format "%9s %9s %8s %7s %9s" "Pin dBm" "Pout dBm" "gain dB" "PAE %" "IDD mA"]
-foreach row $rows {
-    lassign $row pin pout gain pae idd
-    puts [format "%9.1f %9.2f %8.2f %7.2f %9.2f" $pin $pout $gain $pae $idd]
+# ---------------------------------------------------------------- model
+
+if {$bench eq "model"} {
+    puts -nonewline [slurp [file join $point pq_model.params]]
+    puts [format "model: Pout within %.3f dB of the transistors' over the sweep (at most 0.5); transistor Psat %.2f dBm" \
+        [figure pout_error_db] [figure psat_dbm]]
+    puts "  parameters: [file join $point pq_model.params]"
+    puts $ran
+    exit 0
 }
+
+# ---------------------------------------------------------------- other benches
+
+puts "$bench:"
+dict for {name value} $figures {
+    if {[string is double -strict $value]} {
+        puts [format "  %-22s %12s %s" $name $value [unit $name]]
+    }
+}
+puts $ran

@@ -714,7 +714,19 @@ enables and a two-bit counter for READY, every flop cleared by RST_N. The
 code moves one step a clock cycle, so a stage is never on without the ones
 before it, and it holds while the two synchroniser flops disagree. In
 power-down only the two synchroniser flops, the clock gate's latch and its
-AND gate see CLK. The step times, with EN rising 1 ns after a CLK edge, are
+AND gate see CLK.
+
+The first synchroniser flop's output is used directly by three receivers:
+the flop of BIAS_EN, the clock gate's latch and the READY counter. Each of
+them samples it a whole clock cycle after it was clocked, so the first flop
+has a full cycle to resolve before any state depends on it, which makes
+each path a two-flop synchroniser in effect. The second flop acts on the
+way down: the stages step down only once both flops are low, and the clock
+gate stays open while either of them is high.
+
+FAST is high from the BIAS_EN step until one cycle after the PA_EN step,
+three clock cycles in all. It is the first cycle after each of the three
+steps, and the three are contiguous. The step times, with EN rising 1 ns after a CLK edge, are
 given in the following table.
 
 .. list-table::
@@ -735,7 +747,7 @@ given in the following table.
      - one cycle after DRV_EN
    * - FAST
      - 61.5 to 155.25 ns
-     - high for the first cycle after each step
+     - three cycles, from BIAS_EN to one cycle after PA_EN
    * - READY
      - 249 ns
      - four cycles after PA_EN
