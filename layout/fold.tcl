@@ -9,6 +9,12 @@
 # that shares its terminals, model and length: ng times m fingers, each of
 # width w/ng. Any other finger is written as Magic extracted it, so that a
 # drawing fault still reaches LVS.
+#
+# A folded device keeps the junctions that Magic measured: each finger's ad
+# and pd belong to its first terminal and its as and ps to its third, and
+# their sums on the device's drain and source are divided by m. The kit's
+# subcircuit would otherwise put the larger outer columns on the source,
+# where the layout has drains.
 
 package provide pq::fold 1.0
 
@@ -131,6 +137,31 @@ proc ::pq::fold::flatten {cells cell {map {}} {path ""}} {
 
 # ---------------------------------------------------------------- folding
 
+# Junction areas and perimeters of a group of fingers as a dict:
+# net -> {area perimeter}, summed over the fingers.
+proc ::pq::fold::junctions {lines} {
+    set result [dict create]
+    foreach line $lines {
+        lassign [instance $line] name nets model params
+        foreach net [list [lindex $nets 0] [lindex $nets 2]] area_key {ad as} perimeter_key {pd ps} {
+            foreach key [list $area_key $perimeter_key] {
+                if {![dict exists $params $key]} {
+                    error "fold: $name has no $key"
+                }
+            }
+            set area      [value [dict get $params $area_key]]
+            set perimeter [value [dict get $params $perimeter_key]]
+            if {[dict exists $result $net]} {
+                lassign [dict get $result $net] area_sum perimeter_sum
+                set area      [expr {$area + $area_sum}]
+                set perimeter [expr {$perimeter + $perimeter_sum}]
+            }
+            dict set result $net [list $area $perimeter]
+        }
+    }
+    return $result
+}
+
 # Key of a four-terminal device: model, length, gate, bulk and the
 # unordered drain and source.
 proc ::pq::fold::key {nets model params} {
@@ -214,8 +245,17 @@ proc ::pq::fold::fold {extracted schematic} {
                         lappend extra $name=$text
                     }
                 }
+                set found_junctions [junctions $lines]
+                set areas {}
+                foreach net [list [lindex $nets 0] [lindex $nets 2]] area_key {ad as} perimeter_key {pd ps} {
+                    lassign [dict get $found_junctions $net] area perimeter
+                    lappend areas $area_key=[format %.6g [expr {$area / $copies}]]
+                    lappend areas $perimeter_key=[format %.6g [expr {$perimeter / $copies}]]
+                }
+                lassign $areas drain_area drain_perimeter source_area source_perimeter
                 dict set body $path [join [list $path {*}$nets $model \
-                    w=[dict get $params w] l=[dict get $params l] ng=$groups m=$copies {*}$extra]]
+                    w=[dict get $params w] l=[dict get $params l] ng=$groups m=$copies \
+                    $drain_area $source_area $drain_perimeter $source_perimeter {*}$extra]]
                 incr devices
                 set folded 1
             }
@@ -225,8 +265,6 @@ proc ::pq::fold::fold {extracted schematic} {
         }
     }
 
-    # Folded devices carry no ad, as, pd or ps, so the kit's subcircuit
-    # computes the junctions of ng fingers as it does for the schematic.
     set header [lsearch -inline -regexp [split $extracted "\n"] {(?i)^\s*\.subckt\s}]
     set netlist [list $header]
     foreach path $paths {

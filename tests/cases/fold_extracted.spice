@@ -1,6 +1,6 @@
 * fold_extracted.spice   three fingers and two capacitors, as Magic writes them
 .subckt pair G D S VSS
-X0 D G S VSS sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.45u pre_layout=0
+X0 D G S VSS sg13_hv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.45u pre_layout=0
 X1 S G D VSS sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.45u pre_layout=0
 X2 D G S VSS sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.45u pre_layout=0
 Cw0 D G 2.5e-15
