@@ -29,17 +29,22 @@ set plate_far      6.3
 set stub_half      4.4       ;# TopMetal1 stub, 1.64 clear of its neighbour's
 set plate_half     5.2
 
-# TopMetal1 buses, 8 um wide: the peak drain current of one device is 60 to
-# 100 mA, and the kit's TopMetal1 carries 15 mA/um (technology LEF, average),
-# so 8 um holds 120 mA with the peak taken as if it were the average.
+# TopMetal1 buses, 8 um wide. The peak drain current of one device is about
+# 26 mA (its source coil's current in psat at the fast corner), which 1.8 um
+# carries at the kit's 15 mA/um (technology LEF, average); the width holds
+# each bus to about 0.05 ohm a device.
 set near_bus       {8.0 16.0}
 set far_bus        {17.64 25.64}
 
-set gate_a_bus     {-28.5 -27.5}   ;# Metal3
-set gate_b_bus     {-30.5 -29.5}   ;# Metal2
+# The buses swap roles at the middle of the row, so that each device has
+# four instances on stubs and four on stacks under the other device's bus.
+# A steps across on a TopMetal1 jog and B bridges the jog on TopMetal2.
+set jog_half       1.5
+set bridge_reach   7.5
+
 set clamp_y        -36.0
 set clamp_offset   6.0
-set stub_offset    12.0
+set clamp_strap    {-32.6 -32.0}
 
 set unit_length    197.0
 set unit_bottom    -44.0
@@ -47,6 +52,47 @@ set unit_top       28.8
 set ring_width     0.8
 
 set unit_centre    [expr {$row_start + ([llength $order] - 1) * $device_pitch / 2.0}]
+
+# ---------------------------------------------------------------- gate network
+
+# Each device's eight instances hang on a bus of their own below the source
+# buses, A on TopMetal2 and B on TopMetal1. Every instance has a 1.2 um
+# Metal1 riser in the gap on its left, a 4 x 4 um via tower up to its bus,
+# and its lower gate strap widened to 0.6 um. The port stubs continue the
+# towers of instances 7 and 9, A on TopMetal2 over the B bus. Metal2 was
+# left out of the risers because it added about 4 fF an instance.
+set strap_wide     3.24
+set riser          {6.55 5.35}     ;# Metal1, edges left of the device centre
+set tower_half     2.0
+set gate_a_bus     {-31.7 -27.7}   ;# TopMetal2, TopMetal1 pads at the towers
+set gate_b_bus     {-37.4 -33.4}   ;# TopMetal1
+set gate_stub_half 3.0
+
+# Resistance from each gate port to the poly contacts of its device, from
+# squares and the kit's sheet resistances (Metal1 0.135, TopMetal1 0.021,
+# TopMetal2 0.0145 ohm/sq, technology LEF) and via resistances (Via1 to
+# Via4 9, TopVia1 2.2, TopVia2 1.1 ohm a cut, process specification 2.14,
+# target). The eight instances share a port equally, so each branch counts
+# with the square of its share of the current (n/8, and n/12 along a strap).
+#
+#   part      geometry                                        A ohm   B ohm
+#   strap     0.6 um Metal1, 0.79 um to the first of 12       0.104   0.104
+#             contacts, then 0.83 um pitch: 0.83 an instance
+#   riser     1.2 um Metal1, 0.113 ohm/um, 26.8 um (A) or     0.376   0.456
+#             32.5 um (B) to the tower's centre
+#   via1      3 x 10 cuts where the riser enters the tower     0.038   0.038
+#   tower     8 x 8 cuts of Via2, Via3 and Via4, 3 x 3 of     0.118   0.083
+#             TopVia1, 2 x 2 of TopVia2 (A only)
+#   bus       4 um, taps at 11.86 and 35.58 um spacing, fed   0.056   0.090
+#             at instance 7 (A) or 9 (B): 15.6 and 17.0 um
+#             weighted, of TopMetal2 (A) or TopMetal1 (B)
+#   stub      6 um wide, 14.0 um of TopMetal2 (A) or 8.3 um   0.034   0.029
+#             of TopMetal1 (B), port to bus centre
+#   total                                                    0.73    0.80
+#
+# Riser, via1, tower and strap are per instance and divided by 8. At the
+# kit's largest via resistances (20, 4 and 2.2 ohm) the totals are 0.90 and
+# 0.94 ohm.
 
 # ---------------------------------------------------------------- helpers
 
@@ -64,6 +110,12 @@ proc column_x {centre fingers k} {
     return [expr {$centre - $fingers * $finger_pitch / 2.0 + $k * $finger_pitch}]
 }
 
+proc riser_centre {index} {
+    global row_start device_pitch riser
+    lassign $riser left right
+    return [expr {$row_start + $index * $device_pitch - ($left + $right) / 2.0}]
+}
+
 # One hv nmos of 5 um fingers, centred on (x, y). Extra parameters give a
 # distinct PCell cell without changing the drawing.
 proc device {name x y fingers args} {
@@ -76,19 +128,40 @@ proc device {name x y fingers args} {
         guard 0 viagate 0 viasrc 100 viadrn 100 conn_gates 1 doports 0 {*}$args
 }
 
+# Metal1 to TopMetal1 (and TopMetal2) at x; TopVia1 inset for its 0.42
+# TopMetal1 enclosure.
+proc tower {x low high top} {
+    global tower_half riser
+    lassign $riser riser_left riser_right
+    set left  [expr {$x - $tower_half}]
+    set right [expr {$x + $tower_half}]
+    rect via1 [expr {$x - ($riser_left - $riser_right) / 2.0}] $low \
+        [expr {$x + ($riser_left - $riser_right) / 2.0}] $high
+    foreach via {via2 via3 via4} {
+        rect $via $left $low $right $high
+    }
+    rect m6   $left $low $right $high
+    rect via5 [expr {$left + 0.45}] [expr {$low + 0.45}] [expr {$right - 0.45}] [expr {$high - 0.45}]
+    if {$top eq "m7"} {
+        rect via6 $left $low $right $high
+    }
+}
+
 # ---------------------------------------------------------------- unit amplifier
 
 proc draw_unit {cell} {
     global order device_pitch row_start column_top strap_inner strap_outer
     global plate_near plate_far stub_half plate_half near_bus far_bus
-    global gate_a_bus gate_b_bus clamp_y clamp_offset stub_offset
+    global jog_half bridge_reach clamp_y clamp_offset clamp_strap
     global unit_length unit_bottom unit_top ring_width unit_centre
+    global strap_wide riser gate_a_bus gate_b_bus gate_stub_half tower_half
 
     load $cell
     lassign $near_bus near_low near_high
     lassign $far_bus far_low far_high
     lassign $gate_a_bus gate_a_low gate_a_high
     lassign $gate_b_bus gate_b_low gate_b_high
+    lassign $riser riser_left riser_right
 
     # ABBA row: eight instances of 12 fingers a device, the schematic's
     # ng 12 and m 8, with w 60u drawn as 5 um a finger
@@ -96,6 +169,8 @@ proc draw_unit {cell} {
     foreach side $order {
         set x [expr {$row_start + $index * $device_pitch}]
         device [string tolower $side]$index $x 0 12
+        set second [expr {$index >= [llength $order] / 2}]
+        set near   [expr {($side eq "A") != $second}]
 
         # drains up, sources down, to the Metal3 plates
         for {set k 0} {$k <= 12} {incr k} {
@@ -115,57 +190,77 @@ proc draw_unit {cell} {
         rect m3 $plate_left $plate_near $plate_right $plate_far
         rect m3 $plate_left -$plate_far $plate_right -$plate_near
 
-        # A rises to TopMetal1 on its plates; B runs under the near bus on
-        # Metal3 to Metal5 and rises at the far bus
+        # to the near bus on its plates, or under it on Metal3 to Metal5
+        # and up at the far bus
         foreach sign {1 -1} {
-            set near [expr {$sign * $plate_near}]
-            set far  [expr {$sign * $plate_far}]
-            if {$side eq "A"} {
-                rect via3 $plate_left $near $plate_right $far
-                rect via4 $plate_left $near $plate_right $far
-                rect via5 [expr {$stub_left + 0.45}] [expr {$near + $sign * 0.45}] \
-                    [expr {$stub_right - 0.45}] [expr {$far - $sign * 0.45}]
-                rect m6   $stub_left $near $stub_right [expr {$sign * $near_low}]
+            set plate_inner [expr {$sign * $plate_near}]
+            set plate_outer [expr {$sign * $plate_far}]
+            if {$near} {
+                rect via3 $plate_left $plate_inner $plate_right $plate_outer
+                rect via4 $plate_left $plate_inner $plate_right $plate_outer
+                rect via5 [expr {$stub_left + 0.45}] [expr {$plate_inner + $sign * 0.45}] \
+                    [expr {$stub_right - 0.45}] [expr {$plate_outer - $sign * 0.45}]
+                rect m6   $stub_left $plate_inner $stub_right [expr {$sign * $near_low}]
             } else {
                 set bus_low  [expr {$sign * $far_low}]
                 set bus_high [expr {$sign * $far_high}]
-                rect via3 $plate_left $near $plate_right $bus_high
-                rect via4 $plate_left $near $plate_right $bus_high
+                rect via3 $plate_left $plate_inner $plate_right $bus_high
+                rect via4 $plate_left $plate_inner $plate_right $bus_high
                 rect via5 [expr {$stub_left + 0.45}] [expr {$sign * ($far_low + 0.6)}] \
                     [expr {$stub_right - 0.45}] [expr {$sign * ($far_high - 0.6)}]
             }
         }
 
-        # gate riser on Metal1 from the lower strap, left of the device
-        set riser_left  [expr {$x - 6.08}]
-        set riser_right [expr {$x - 5.78}]
-        rect m1 $riser_left -$strap_outer [expr {$x - 4.90}] -$strap_inner
+        # gate: widened lower strap, riser in the gap on the left, tower
         if {$side eq "A"} {
-            rect m1 $riser_left $gate_a_low $riser_right -$strap_inner
-            rect via1 [expr {$riser_left - 0.05}] $gate_a_low [expr {$riser_right + 0.05}] $gate_a_high
-            rect via2 [expr {$riser_left - 0.05}] $gate_a_low [expr {$riser_right + 0.05}] $gate_a_high
+            lassign [list $gate_a_low $gate_a_high m7] tower_low tower_high top
         } else {
-            rect m1 $riser_left $gate_b_low $riser_right -$strap_inner
-            rect via1 [expr {$riser_left - 0.05}] $gate_b_low [expr {$riser_right + 0.05}] $gate_b_high
+            lassign [list $gate_b_low $gate_b_high m6] tower_low tower_high top
         }
+        rect m1 [expr {$x - $riser_left}] -$strap_wide [column_x $x 12 12] -$strap_inner
+        rect m1 [expr {$x - $riser_left}] $tower_low [expr {$x - $riser_right}] -$strap_inner
+        tower [riser_centre $index] $tower_low $tower_high $top
         incr index
     }
 
-    # TopMetal1 buses: A near, B far; drains up, sources down
-    set bus_left  3.0
-    set bus_right [expr {$unit_length - 3.0}]
-    rect m6 $bus_left $near_low  $bus_right $near_high
-    rect m6 $bus_left $far_low   $bus_right $far_high
-    rect m6 $bus_left -$near_high $bus_right -$near_low
-    rect m6 $bus_left -$far_high  $bus_right -$far_low
+    # TopMetal1 buses, drains up and sources down: A near and B far in the
+    # first half, the reverse in the second
+    set bus_left     3.0
+    set bus_right    [expr {$unit_length - 3.0}]
+    set jog_left     [expr {$unit_centre - $jog_half}]
+    set jog_right    [expr {$unit_centre + $jog_half}]
+    set b_end        [expr {$jog_left - 1.7}]
+    set b_start      [expr {$jog_right + 1.7}]
+    set bridge_left  [expr {$b_end - $bridge_reach}]
+    set bridge_right [expr {$b_start + $bridge_reach}]
+    foreach sign {1 -1} {
+        lassign [list [expr {$sign * $near_low}] [expr {$sign * $near_high}]] near_inner near_outer
+        lassign [list [expr {$sign * $far_low}] [expr {$sign * $far_high}]] far_inner far_outer
+        rect m6   $bus_left  $near_inner $jog_right $near_outer
+        rect m6   $jog_left  $near_inner $jog_right $far_outer
+        rect m6   $jog_left  $far_inner  $bus_right $far_outer
+        rect m6   $bus_left  $far_inner  $b_end     $far_outer
+        rect m6   $b_start   $near_inner $bus_right $near_outer
+        rect m7   $bridge_left $near_inner $bridge_right $far_outer
+        rect via6 $bridge_left $far_inner  $b_end        $far_outer
+        rect via6 $b_start     $near_inner $bridge_right $near_outer
+    }
 
-    # gate buses
-    set gate_left  [expr {$row_start - 6.2}]
-    set gate_right [expr {$row_start + 15 * $device_pitch - 5.6}]
-    rect m3 $gate_left $gate_a_low $gate_right $gate_a_high
-    rect m2 $gate_left $gate_b_low $gate_right $gate_b_high
+    # gate buses, A on TopMetal2 and B on TopMetal1
+    rect m7 [expr {[riser_centre 0] - $tower_half}] $gate_a_low \
+        [expr {[riser_centre 15] + $tower_half}] $gate_a_high
+    rect m6 [expr {[riser_centre 1] - $tower_half}] $gate_b_low \
+        [expr {[riser_centre 14] + $tower_half}] $gate_b_high
 
-    # clamps: XM3 pulls GP, XM4 pulls GN, both to VSS; w 20u as 4 fingers
+    # gate stubs to the unit's inner edge, on the towers of instances 7 and 9
+    set gate_p [riser_centre 7]
+    set gate_n [riser_centre 9]
+    rect m7 [expr {$gate_p - $gate_stub_half}] $unit_bottom [expr {$gate_p + $gate_stub_half}] $gate_a_high
+    rect m6 [expr {$gate_n - $gate_stub_half}] $unit_bottom [expr {$gate_n + $gate_stub_half}] $gate_b_high
+
+    # clamps: XM3 pulls GP, XM4 pulls GN, both to VSS; w 20u as 4 fingers.
+    # Their drains join the towers of instances 7 and 9 on Metal2.
+    lassign $clamp_strap clamp_low clamp_high
     set clamp_a [expr {$unit_centre - $clamp_offset}]
     set clamp_b [expr {$unit_centre + $clamp_offset}]
     device clamp_a $clamp_a $clamp_y 4
@@ -179,16 +274,15 @@ proc draw_unit {cell} {
                 rect m2 [expr {$cx - 0.2}] [expr {$unit_bottom + 0.1}] [expr {$cx + 0.2}] $column_low
                 rect via1 [expr {$cx - 0.2}] [expr {$unit_bottom + 0.1}] [expr {$cx + 0.2}] \
                     [expr {$unit_bottom + $ring_width - 0.1}]
-            } elseif {$centre == $clamp_b} {
-                rect m2 [expr {$cx - 0.2}] $column_low [expr {$cx + 0.2}] $gate_b_low
             } else {
-                rect m2 [expr {$cx - 0.2}] $column_low [expr {$cx + 0.2}] -32.0
+                rect m2 [expr {$cx - 0.2}] $column_low [expr {$cx + 0.2}] $clamp_high
             }
         }
     }
-    rect m2   [expr {$clamp_a - 1.86}] -32.6 [expr {$clamp_a + 1.86}] -32.0
-    rect via2 [expr {$clamp_a - 0.3}]  -32.6 [expr {$clamp_a + 0.3}]  -32.0
-    rect m3   [expr {$clamp_a - 0.3}]  -32.6 [expr {$clamp_a + 0.3}]  $gate_a_high
+    rect m2 [expr {$gate_p - 0.6}] $clamp_low [expr {$clamp_a + 1.86}] $clamp_high
+    rect m2 [expr {$gate_p - 0.6}] $clamp_low [expr {$gate_p + 0.6}] $gate_a_low
+    rect m2 [expr {$clamp_b - 1.86}] $clamp_low [expr {$gate_n + 0.6}] $clamp_high
+    rect m2 [expr {$gate_n - 0.6}] $gate_b_high [expr {$gate_n + 0.6}] $clamp_high
 
     # CLAMP from the joined lower straps to the unit's inner edge
     set strap_low  [expr {$clamp_y - $strap_outer}]
@@ -197,12 +291,6 @@ proc draw_unit {cell} {
     rect m1   [expr {$unit_centre - 0.25}] -41.6 [expr {$unit_centre + 0.25}] $strap_high
     rect via1 [expr {$unit_centre - 0.25}] -41.6 [expr {$unit_centre + 0.25}] -41.0
     rect m2   [expr {$unit_centre - 0.25}] $unit_bottom [expr {$unit_centre + 0.25}] -41.0
-
-    # gate pair to the unit's inner edge
-    set gate_p [expr {$unit_centre - $stub_offset}]
-    set gate_n [expr {$unit_centre + $stub_offset}]
-    rect m3 [expr {$gate_p - 0.25}] $unit_bottom [expr {$gate_p + 0.25}] $gate_a_high
-    rect m2 [expr {$gate_n - 0.25}] $unit_bottom [expr {$gate_n + 0.25}] $gate_b_high
 
     # substrate ring, and a tie row above the devices for the 20 um
     # latch-up distance; contacts are 0.16 strips as in the kit's PCells
@@ -272,6 +360,10 @@ proc port_label {name layer x y} {
 set loop       40.0
 set loop_inner 39.0
 set clamp_end  [expr {$unit_bottom - ($half - $height - $loop_inner)}]
+
+# B's drain and source labels sit on its far bus, clear of the stack vias
+# and the bridge vias.
+set label_b    [expr {$unit_centre - 12.25}]
 for {set turn 0} {$turn < 4} {incr turn} {
     set unit [expr {$turn + 1}]
     lassign [to_core $turn 0 $unit_bottom] ax ay
@@ -282,14 +374,12 @@ for {set turn 0} {$turn < 4} {incr turn} {
     getcell pq_unit [lindex $orientations $turn]
 
     # ports on the unit's wires
-    set at [expr {$unit_centre - $stub_offset}]
-    port_label G${unit}P m3 {*}[to_core $turn $at [expr {$unit_bottom + 0.3}]]
-    set at [expr {$unit_centre + $stub_offset}]
-    port_label G${unit}N m2 {*}[to_core $turn $at [expr {$unit_bottom + 0.3}]]
+    port_label G${unit}P m7 {*}[to_core $turn [riser_centre 7] [expr {$unit_bottom + 0.3}]]
+    port_label G${unit}N m6 {*}[to_core $turn [riser_centre 9] [expr {$unit_bottom + 0.3}]]
     port_label D${unit}P m6 {*}[to_core $turn $unit_centre 12.0]
-    port_label D${unit}N m6 {*}[to_core $turn $unit_centre 21.64]
+    port_label D${unit}N m6 {*}[to_core $turn $label_b 21.64]
     port_label S${unit}P m6 {*}[to_core $turn $unit_centre -12.0]
-    port_label S${unit}N m6 {*}[to_core $turn $unit_centre -21.64]
+    port_label S${unit}N m6 {*}[to_core $turn $label_b -21.64]
 
     # CLAMP: each unit's stub runs on to a square loop on Metal3
     set stub_left  [expr {$unit_centre - 0.25}]
