@@ -5,7 +5,7 @@
 * lsrc is the degeneration coil at each source, set for mu above 1.05 in both
 * modes. degen = 0 ties the sources to VSS, for the mu table without degeneration.
 .subckt pq_out G1P G1N G2P G2N G3P G3N G4P G4N CLAMP VDD RFOUT VSS degen=1 lsrc=0.5n
-+ rgate=1.5
++ rgate_p=0.95 rgate_n=1.02
 
 * ------------------------------------------------------------------ core and coils
 
@@ -41,17 +41,31 @@ XCORE C1P C1N C2P C2N C3P C3N C4P C4N
 * ------------------------------------------------------------------ gate wiring
 
 * Extraction is capacitance only, so the gate wiring's resistance is lumped
-* here, in series with each device's gate pair. rgate is the budget until the
-* drawn network's figure replaces it: 1 ohm inside the core and 0.5 ohm for
-* the run from the core's edge to pq_split.
-RG1P G1P C1P {rgate}
-RG1N G1N C1N {rgate}
-RG2P G2P C2P {rgate}
-RG2N G2N C2N {rgate}
-RG3P G3P C3P {rgate}
-RG3N G3N C3N {rgate}
-RG4P G4P C4P {rgate}
-RG4N G4N C4N {rgate}
+* here, in series with each gate port, with the estimated capacitance of the
+* run to pq_split beside it.
+*   inside the core   0.73 ohm (P) and 0.80 ohm (N), from the drawn network's
+*                     squares and vias (layout/pq_core.tcl)
+*   run to pq_split   estimated as 150 um of TopMetal2, 10 um wide: 15 squares
+*                     at 0.0145 ohm/sq, 0.22 ohm
+*   run capacitance   1500 um2 at 3.23e-6 pF/um2 and 300 um of edge at
+*                     4.18e-5 pF/um (technology LEF), 17 fF to VSS
+RG1P G1P C1P {rgate_p}
+RG1N G1N C1N {rgate_n}
+RG2P G2P C2P {rgate_p}
+RG2N G2N C2N {rgate_n}
+RG3P G3P C3P {rgate_p}
+RG3N G3N C3N {rgate_n}
+RG4P G4P C4P {rgate_p}
+RG4N G4N C4N {rgate_n}
+
+CW_G1P G1P VSS 17f
+CW_G1N G1N VSS 17f
+CW_G2P G2P VSS 17f
+CW_G2N G2N VSS 17f
+CW_G3P G3P VSS 17f
+CW_G3N G3N VSS 17f
+CW_G4P G4P VSS 17f
+CW_G4N G4N VSS 17f
 
 * ------------------------------------------------------------------ combiner
 
