@@ -92,7 +92,11 @@ set gate_stub_half 3.0
 #
 # Riser, via1, tower and strap are per instance and divided by 8. At the
 # kit's largest via resistances (20, 4 and 2.2 ohm) the totals are 0.90 and
-# 0.94 ohm.
+# 0.94 ohm. The poly contacts and the poly beyond them are the model's gate
+# resistance (rgo, rshg), so they are left out here. Magic's RC extraction
+# of this drawing (parasitics "rc", its typical sheet resistances, contacts
+# included) gave 0.77 and 0.83 ohm a device; this table at those sheet
+# resistances, with 96 contacts of 15 ohm, gives 0.77 and 0.84.
 
 # ---------------------------------------------------------------- helpers
 
