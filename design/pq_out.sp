@@ -75,7 +75,8 @@ XCOMB D1P D1N D2P D2N D3P D3N D4P D4N VDD RFOUT VSS pq_comb
 
 * Estimated wire capacitance to VSS of the drain runs, about 150 um of
 * TopMetal1 from the core's edge to each combiner primary, and of RFOUT. The
-* gate wiring lies inside the core and comes with its extraction.
+* gate wiring inside the core comes with its extraction, and the gate runs
+* to pq_split are estimated above.
 CW_D1P D1P VSS 25f
 CW_D1N D1N VSS 25f
 CW_D2P D2P VSS 25f
