@@ -463,3 +463,37 @@ build's job slots and ran the flow's steps out of order. The script now
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow. Shown by
 ``make -j4 build`` from a clean build folder, and by the CI run on commit
 61041df.
+
+6.8 User runs with a temperature or a supply
+--------------------------------------------
+
+On a fresh clone ``make wake TEMP=-40`` stopped in the build with "Error
+opening temporary file -40/...", because make exported TEMP to every
+recipe and iverilog takes TEMP as its temporary folder. ``make model
+CORNER=fast VDD=1.08 TEMP=85`` ended with "at.temp takes numbers", because
+both conditions went to signoff in one --at, where a comma makes a sweep,
+and ``make model TEMP=-40`` simulated and then failed to copy the
+parameters from a folder named typ_temp_-40.0. ``make pout VDD=2.5`` ran
+outside the specified supply and printed 18.99 dBm. The Makefile now keeps
+CORNER, TEMP and VDD out of the recipes' environment, gives signoff one
+--at a condition, finds the run's one folder whatever its name, and stops
+at once on a corner, supply or temperature outside the specification or a
+missing kit. Shown by ``make wake TEMP=-40``, ``make model TEMP=-40`` and
+``make pout VDD=1.08 TEMP=85`` on a fresh clone with an empty HOME (commit
+of the fix), and by ``make pout VDD=2.5``, which stops with the range.
+
+6.9 OSDI warnings from the resistors
+------------------------------------
+
+The wake runs at slow and cold log 26 warnings 'V(i1,c) voltage is greater
+than specified by vmax' from the kit's rppd resistors, two for each of the
+thirteen in the driver, the input match, the bias block and the regulator.
+They are printed once, before the operating point's gmin stepping starts,
+just after ngspice reports a singular matrix at the power-down operating
+point (every stage off, the output gates' noise nodes floating). vmax of the
+kit's r3_cmc model is 9.9e9 V (``showmod`` on an rppd instance), so the
+warnings come from the first trial iterations of that operating point and
+not from a voltage across any resistor in the accepted solution. Nothing
+was changed. Shown by ``signoff sim`` of wake at cold on commit 5f03b3f
+(/tmp run, 26 warnings, all in the first 30 lines of run.log) and a
+one-resistor deck with ``showmod``.
