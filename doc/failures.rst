@@ -479,8 +479,8 @@ CORNER, TEMP and VDD out of the recipes' environment, gives signoff one
 --at a condition, finds the run's one folder whatever its name, and stops
 at once on a corner, supply or temperature outside the specification or a
 missing kit. Shown by ``make wake TEMP=-40``, ``make model TEMP=-40`` and
-``make pout VDD=1.08 TEMP=85`` on a fresh clone with an empty HOME (commit
-of the fix), and by ``make pout VDD=2.5``, which stops with the range.
+``make pout VDD=1.08 TEMP=85`` on a fresh clone with an empty HOME on commit
+cf282b1, and by ``make pout VDD=2.5``, which stops with the range.
 
 6.9 OSDI warnings from the resistors
 ------------------------------------
