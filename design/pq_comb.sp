@@ -12,8 +12,8 @@ X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section
 X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section
 X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section
 
-* output tuning, 1.73 pF
-XCOUT RFOUT VSS cap_cmim w=33.9u l=33.9u m=1
+* output tuning, 1.25 pF beside the secondaries' own capacitance
+XCOUT RFOUT VSS cap_cmim w=28.8u l=28.8u m=1
 .ends pq_comb
 
 * ------------------------------------------------------------------ one section
@@ -49,17 +49,55 @@ KPP LPA LPB {kh}
 KPA LPA LS  {ks}
 KPB LPB LS  {ks}
 
-* primary tuning, 0.38 pF across the drains
-* Two legs of 0.76 pF meet at CM, which sees 49 ohm to VSS. The legs tune
+* ------------------------------------------------------------------ winding capacitance
+* Estimates from the outline, not extracted. One interleaved octagon on
+* TopMetal2, 580 um across with 2.1 um gaps: a two-turn primary of 12 um
+* tracks, outermost and innermost, around a one-turn secondary of 16 um. The
+* modified Wheeler expression gives 4.69 nH for the primary (current sheet
+* 4.79 nH) and the current sheet 1.56 nH for the single-turn secondary, where
+* Wheeler's fit reads low (1.37 nH). To substrate, 3.23 aF/um2 over each
+* winding's tracks and half of the gaps beside them, and 41.8 aF/um along the
+* outer and inner edges:
+*
+*   winding    area               edge              total
+*   primary    46340 um2 150 fF   3551 um 148 fF    298 fF
+*   secondary  32140 um2 104 fF                     104 fF
+*
+* Between the windings, two gaps of 2.1 um along 3550 um at 69 aF/um (the
+* sidewall term, 52 aF/um, with the Sakurai and Tamaru fringe) give 246 fF.
+* The primary's tap is at AC ground, so a third of each half's capacitance
+* at its end stores the energy of the distributed capacitance, and the rest
+* is placed at TAP. Both secondary ends swing, so each gets half of the
+* secondary's total, and the coupling is split in quarters over P-S1, N-S2,
+* TAP-S1 and TAP-S2.
+CPE1 P   VSS 50f
+CPE2 N   VSS 50f
+CPT  TAP VSS 199f
+CSE1 S1  VSS 52f
+CSE2 S2  VSS 52f
+CPS1 P   S1  61f
+CPS2 N   S2  61f
+CPS3 TAP S1  61f
+CPS4 TAP S2  61f
+
+* ------------------------------------------------------------------ tuning and damping
+* primary tuning, 0.28 pF across the drains beside the windings' own
+* Two legs of 0.56 pF meet at CM, which sees 49 ohm to VSS. The legs tune
 * the drains in series, and in common mode the drains see the 49 ohm. Without
 * it the common mode of the drains is nearly lossless at 10 GHz, and the
 * output units' mu_cm fell to 0.96 at the fast corner on the finger-by-finger
-* extraction. The 4.8 ohm in each leg damps the differential mode above the
-* band, where it holds mu_dm at 10 GHz. Together they cost about 0.3 dB of
-* Psat at the slow corner.
-XCTP P   PC  cap_cmim w=22.4u l=22.4u m=1          ; 0.76 pF, half the tuning each
-XRTP PC  CM  VSS rppd w=50u l=0.66u m=1 b=0        ; 4.8 ohm
-XCTN N   NC  cap_cmim w=22.4u l=22.4u m=1
-XRTN NC  CM  VSS rppd w=50u l=0.66u m=1 b=0
+* extraction. The 8.5 ohm in each leg damps the differential mode above the
+* band, where it holds mu_dm at 10 GHz against the windings' lossless
+* capacitance. With XCOUT the legs give a drain pair 136 ohm in parallel at
+* 2.44 GHz in the upper unit of a string and 150 ohm in the lower one (143 ohm
+* each before the windings were counted), and the combiner alone -4.0 mS of
+* susceptance there (-3.0 mS before). The drain resonance moves up a little,
+* which keeps the gain at the slow corner. A higher one gains more there but
+* lets H3 at Psat rise, because the drains then carry less capacitance at
+* 7.32 GHz.
+XCTP P   PC  cap_cmim w=19.3u l=19.3u m=1          ; 0.56 pF, half the tuning each
+XRTP PC  CM  VSS rppd w=50u l=1.37u m=1 b=0        ; 8.5 ohm
+XCTN N   NC  cap_cmim w=19.3u l=19.3u m=1
+XRTN NC  CM  VSS rppd w=50u l=1.37u m=1 b=0
 XRCM CM  VSS VSS rppd w=10u l=1.6u m=1 b=0         ; 49 ohm, common-mode damping
 .ends pq_comb_section

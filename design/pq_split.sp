@@ -12,16 +12,17 @@
 * The turns ratio is near 1, not a step-up. The degenerated output gates load
 * each secondary with about 470 ohms differential at full drive, so a 1:2 ratio
 * would present about 25 ohms to the driver. With lp = 8n and ls = 7n the
-* driver's drains swing down to about 60 mV at full drive at every corner, and
-* the output gates get the swing that Psat at the slow corner needs. The
-* primary keeps enough loss at 0.5 GHz for the driver's mu. Tuning is 0.10 pF
-* across each primary, set for the extracted core's gate wiring. It puts the
-* small-signal peak near 2.36 GHz, below the band, because the resonance rises
-* under drive and Psat at 2.44 GHz needs it there. Tap decoupling is 3.8 pF at
-* each secondary.
+* driver's drains swing to within 25 mV of VSS at full drive, and the output
+* gates get the swing that Psat at the slow corner needs. The primary keeps
+* enough loss at 0.5 GHz for the driver's mu. Tuning is 0.086 pF across each
+* primary, and the windings' own capacitance supplies the rest of the former
+* 0.10 pF. The small-signal peak stays near 2.29 GHz at the typical corner,
+* below the band. A higher interstage resonance drives the driver's drains
+* past their rating at the typical corner and costs Psat at the slow corner.
+* Tap decoupling is 3.8 pF at each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=7n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9
-+ cpw=8u  cpl=8u  cgw=50u cgl=50u
++ cpw=7.5u cpl=7.5u cgw=50u cgl=50u
 
 LPA   DP  pa  {lp/(2*(1+kh))}
 RPA   pa  VD  {3.14159265*f0*lp/q}
@@ -39,6 +40,35 @@ KPS2  LPB LSB {k1}
 KPS3  LPA LSB {k2}
 KPS4  LPB LSA {k2}
 
+* ------------------------------------------------------------------ winding capacitance
+* Estimates from the outline, not extracted. The windings are interleaved
+* octagons of four turns each on TopMetal2, 360 um across with 2.1 um gaps,
+* the primary outermost with 6 um tracks and the secondary with 8 um tracks.
+* The modified Wheeler expression gives 7.88 nH and 7.11 nH (current sheet
+* 7.84 and 7.08 nH). To substrate, 3.23 aF/um2 over each winding's tracks and
+* half of the gaps beside them, and 41.8 aF/um along the outer or inner edge:
+*
+*   winding    area               edge              total
+*   primary    30890 um2 100 fF   1193 um  50 fF    150 fF
+*   secondary  36890 um2 119 fF    724 um  30 fF    149 fF
+*
+* Between the windings, seven gaps of 2.1 um along 6740 um in all, at 64 aF/um
+* (sidewall term of 3 um TopMetal2 in oxide, 52 aF/um, with the Sakurai and
+* Tamaru fringe), give 429 fF. The taps are at AC ground, and the voltage
+* along each half falls linearly to its tap, so a third of a half's
+* capacitance at its end stores the same energy as the distributed
+* capacitance. The rest is placed at the tap.
+CPE1  DP  VSS 25f
+CPE2  DN  VSS 25f
+CPT   VD  VSS 100f
+CSE1  GP  VSS 25f
+CSE2  GN  VSS 25f
+CST   VG  VSS 100f
+CPS1  DP  GP  71f
+CPS2  DN  GN  71f
+CPST  VD  VG  286f
+
+* ------------------------------------------------------------------ tuning and taps
 XCP   DP  DN  cap_cmim w={cpw} l={cpl}
 XCG   VG  VSS cap_cmim w={cgw} l={cgl}
 .ends pq_split_unit
