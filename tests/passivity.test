@@ -140,6 +140,11 @@ test planted-indefinite {one primary coupled to four uncoupled secondaries is re
     expr {[llength [dict get $result complaints]] > 0 || [dict get $result lowest] < -1e-6}
 } -result 1
 
+test planted-indefinite-windings {the same transformer with winding capacitance is refused} -body {
+    set result [passivity indefinite_split_windings [list [file join $here cases indefinite_split_windings.sp]]]
+    expr {[llength [dict get $result complaints]] > 0 || [dict get $result lowest] < -1e-6}
+} -result 1
+
 foreach cell {pq_split pq_comb} {
     test passive-$cell "$cell alone has I - S^H S >= 0 and a positive-definite inductance matrix" -body {
         set result [passivity $cell [list [file join $root design pq_coil.sp] \
