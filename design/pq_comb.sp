@@ -12,8 +12,20 @@ X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section
 X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section
 X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section
 
-* output tuning, 1.25 pF beside the secondaries' own capacitance
-XCOUT RFOUT VSS cap_cmim w=28.8u l=28.8u m=1
+* output tuning, 0.43 pF beside the secondaries' own capacitance and the
+* trap's 0.45 pF at 2.44 GHz
+XCOUT RFOUT VSS cap_cmim w=17u l=17u m=1
+
+* third-harmonic trap
+* A series resonance to VSS near 3f0, which shorts RFOUT at the third
+* harmonic; the driver clips at both rails at the fast corner, where H3 was
+* about -29 dBc. It sits at 7.05 GHz at typ and moves to about 7.4 GHz with
+* bcs capacitors at fast, where H3 is largest. At 2.44 GHz it is 0.45 pF.
+* The coil is a three-turn octagon on TopMetal2, 10 um tracks, 2.1 um gaps,
+* 135 um across: 1.16 nH by the modified Wheeler expression. To substrate,
+* 11400 um2 at 3.23 aF/um2 and 668 um of edge at 41.8 aF/um, 65 fF.
+XLH3  RFOUT H3T VSS pq_coil l=1.18n csub=65f
+XCH3  H3T   VSS cap_cmim w=16.3u l=16.3u m=1      ; 0.40 pF
 .ends pq_comb
 
 * ------------------------------------------------------------------ one section
