@@ -85,11 +85,15 @@ gnuplot-nox, for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
-Set up and run the main job (the input-power sweep at 2.44 GHz):
+Set up once (as root; it installs the Debian packages, then checks that the
+machine's tools, the kit and the flow scripts are found), build, and run the
+main job (the input-power sweep at 2.44 GHz):
 
+    ./setup.sh
     make build && make pout VDD=1.08
 
-Run the tests and the sign-off (what CI runs through `.ci/run`):
+Run the tests and the sign-off (what CI runs through `.ci/run`, which calls
+the same `setup.sh`):
 
     make test
 
@@ -102,14 +106,22 @@ as listed in the following table.
 |---|---|---|
 | `make mu CORNER=X` | S-parameters of the driver and each output unit in place, 0.5 to 30.2 GHz, with and without degeneration | the mu and MSG table: for each stage, sources on their coils and tied to VSS, the lowest mu in both modes from 0.5 to 10 GHz and MSG at 2.44 GHz in both modes |
 | `make wake CORNER=X` | EN edge at full drive with the sequencer in d_cosim | the settling time, the envelope error at READY, the drift after EN + 300 ns and Pout after wake-up |
-| `make pout CORNER=X` | input-power sweep from -30 to +3 dBm at 2.44 GHz, 910 carrier cycles | Psat, P1dB, the largest PAE, the small-signal gain, and Pin, Pout, gain, PAE and supply current at each 1 dB step |
-| `make layout` | Magic draws the output-stage core, plotted in doc/pq_core_layout.png | the DRC, LVS and core_mu results of the core's sign-off and its verdict |
+| `make pout CORNER=X` | input-power sweep from -30 to +3 dBm at 2.44 GHz, 910 carrier cycles | Pout at full drive (0 dBm), the sweep's largest Pout (+3 dBm), P1dB, the largest PAE and the small-signal gain, then Pin, Pout, gain, PAE and supply current at each 1 dB step |
+| `make layout` | Magic draws the output-stage core, and the core's sign-off runs | the DRC count, the LVS result, core_mu at each corner and the core's verdict |
 | `make model CORNER=X` | fits the SystemVerilog model from this corner's block runs | the fitted parameters and the model's agreement with the transistors |
 | `make plots` | gnuplot on the runs of make pout at typ and slow, make mu at fast and make wake at typ | the plots that it wrote in doc/; it fails when one of those runs is missing |
 
 `make kick` runs the ring-down after a kick into an output gate and into
 VDD with trapezoidal integration, and `make psat`, `make gain`, `make pdown`
-and `make vreg` run one sign-off bench each. The datasheet is doc/datasheet.rst.
+and `make vreg` run one sign-off bench each. TEMP (-40 to 85 C) and VDD
+(1.08 to 1.32 V) move a corner's temperature and supply, and a value
+outside those ranges stops the run at once. Every run ends with a line that
+names its corner, conditions, view and run folder.
+
+The user runs leave tracked files alone. Two targets refresh them:
+`make layout-plot` redraws doc/pq_core_layout.png from the drawn core, and
+`make model-params` writes model/pq_model_typ.params, the typical corner's
+fit that the sequencer's testbench reads. The datasheet is doc/datasheet.rst.
 
 ## Files
 
