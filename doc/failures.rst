@@ -497,3 +497,70 @@ not from a voltage across any resistor in the accepted solution. Nothing
 was changed. Shown by ``signoff sim`` of wake at cold on commit 5f03b3f
 (/tmp run, 26 warnings, all in the first 30 lines of run.log) and a
 one-resistor deck with ``showmod``.
+
+7 Margins on silicon
+====================
+
+7.1 Output gate wiring
+----------------------
+
+The drawn gate network put about 7 ohm in series with each output device
+(0.5 um stubs, 1 um buses and 0.3 um risers), which no simulated view
+held, because extraction is capacitance only. With it the gain at the slow
+corner was 18.11 dB against 19.41 dB. The network is now Metal1 risers in
+the gaps between instances, via towers to TopMetal2 and TopMetal1 buses of
+4 um and 6 um stubs, 0.73 ohm a device on the P side and 0.80 ohm on the N
+side from squares and vias, with the table in the layout script. Magic's RC
+extraction of the drawing gave 0.77 and 0.83 ohm. What remains, with the
+estimated run to pq_split (0.22 ohm and 17 fF), is a lumped resistor of
+0.95 and 1.02 ohm at each gate port in pq_out. Shown by ``signoff run
+signoff/pq_core.toml`` (DRC, LVS and core_mu) and ``signoff sim`` of gain
+at the slow corner.
+
+7.2 Drain and source buses of the two halves
+--------------------------------------------
+
+The N half of each unit carried 37 fF more drain and 32 fF more source
+capacitance than the P half, so at Psat at the fast corner the gates swung
+0.656 V against 0.607 V and the sources' common mode was 0.31 of their
+differential swing. The buses now swap roles halfway along each row, and
+the fold keeps Magic's junction areas, where it had given every device the
+kit's areas for sources on the outside while the drains are on the outer
+columns. The extracted wiring now gives each N drain 211.9 fF against
+214.9 fF on the P side, and each N source 214.9 fF against 215.9 fF. Shown
+by the folded extraction of commit c051636 (the capacitors summed by net)
+and ``tests/fold.test``.
+
+7.3 Windings' own capacitance
+-----------------------------
+
+The coils and transformers had no capacitance, and the interstage was tuned
+by 0.10 pF, less than a drawn 8 nH winding holds. 40 fF at each interstage
+terminal alone took the gain at the slow corner to 18.98 dB. Each winding
+now carries its capacitance to substrate at both ends and each transformer
+the capacitance between its windings, from octagonal TopMetal2 outlines and
+the kit's layer capacitances, and the tuning capacitors hold what remains
+(the interstage's 0.086 pF a primary, the combiner's legs 0.56 pF). Four
+trials failed on the way. Raising the interstage resonance into the band
+drove the driver's drain past its rating at the fast corner, so its peak
+stays at the band's lower edge. The capacitance between the interstage's
+windings alone took margin from the driver in the same way. The combiner's
+capacitance between windings raised H2 to about -40 dBc. Smaller tuning
+legs left less of their series resistance in the drains' damping, so the
+legs now carry a fixed 8.5 ohm. A primary below 7 nH lowered the driver's
+mu at 0.5 GHz. Shown by gain, psat and mu runs at the slow and fast
+corners, and ``tests/passivity.test`` with the capacitances in place.
+
+7.4 Third harmonic at the fast corner
+-------------------------------------
+
+At the fast corner H3 at RFOUT was -29.4 dBc, about -12.5 dBm at 7.32 GHz,
+inside a restricted band. A series trap of 1.18 nH and 0.40 pF from RFOUT
+to VSS (7.05 GHz at typ, about 7.4 GHz with bcs passives) now sits beside
+the combiner's output capacitor, which falls from 1.25 to 0.43 pF because
+the trap is capacitive at the carrier. The retune also moved the output
+side's peak up into the band. H3 at fast is -46.8 dBc and the gain at the
+slow corner 19.00 dB (``signoff sim`` of psat at fast and gain at slow on
+commit c051636). The same commit left the driver at fast 0.010 V past its
+rating (driver M2, |Vds| 1.510 V with the tap at 0.762 V), so CI failed on
+the stress row.
