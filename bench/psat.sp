@@ -67,6 +67,7 @@ let vd_drv = v(xtop.vd_drv)
 let vg_out = v(xtop.vg_out)
 let idd_op = -i(vsup) * 1e3
 echo "op: vd_drv $&vd_drv V, vg_out $&vg_out V, idd $&idd_op mA"
+echo "vd_drv_v = $&vd_drv"
 if (vd_drv < 0.6) | (vd_drv > 0.9) | (vg_out < 0.3) | (vg_out > 1.2) | (idd_op < 5) | (idd_op > 150)
   echo "operating point check failed"
   quit 1

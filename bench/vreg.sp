@@ -83,8 +83,11 @@ set extra_text = "$&extra_value"
 set idle_text = "$&idle_ma"
 set vout_idle = "$&vout_op"
 echo "vreg: idle operating point vout $&vout_op V, vref $&vref_op V, load $&idle_ma mA"
+let tap_idle = abs(vout_op - 0.75)
+set tap_idle = "$&tap_idle"
 if (vout_op < 0.70) | (vout_op > 0.80) | (vref_op < 0.70) | (vref_op > 0.80)
-  echo "vreg: operating point out of range at idle, no figure printed"
+  echo "tap_error_v = $tap_idle"
+  echo "vreg: operating point out of range at idle, no loop figure printed"
   quit
 end
 ac dec 40 1e3 1e10
@@ -105,8 +108,13 @@ let vref_op = v(vref)
 let full_ma = i(vprobe) * 1e3
 set full_text = "$&full_ma"
 echo "vreg: full-drive operating point vout $&vout_op V, vref $&vref_op V, load $&full_ma mA"
+let tap_error = abs(vout_op - 0.75)
+if $tap_idle > tap_error
+  let tap_error = $tap_idle
+end
+echo "tap_error_v = $&tap_error"
 if (vout_op < 0.70) | (vout_op > 0.80) | (vref_op < 0.70) | (vref_op > 0.80)
-  echo "vreg: operating point out of range at full drive, no figure printed"
+  echo "vreg: operating point out of range at full drive, no loop figure printed"
   quit
 end
 set vout_full = "$&vout_op"
