@@ -14,8 +14,9 @@ circuit was drawn, by reviewers who had no part in it, and a second set of
 cases was found later by reading the plan and the specification. Each
 finding below was worked as a concrete failing case, and none of them eased
 a limit. Findings R1 to R10 come from the first reading, C1 and C2 from the
-second, and S1 to S5 from a reading of the as-built design before its core
-was drawn.
+second, S1 to S5 from a reading of the as-built design before its core was
+drawn, T1 to T6 from a reading of the signed-off design for what no
+simulated view held, and V4 from a reading of the plan for the skews.
 
 2 Findings
 ==========
@@ -207,3 +208,69 @@ and the test or run that covers it.
        own gate net.
      - The gate_contact fault in ``signoff/pq_core.toml``: LVS finds 17
        devices against 16 and a net with only a gate on it
+   * - T1
+     - Extraction is capacitance only, and the drawn gate network put about
+       7 ohm in series with each output device. With it the gain at the
+       slow corner was 18.11 dB.
+     - serious
+     - The gate network is redrawn to 0.73 and 0.80 ohm a device, computed
+       from squares and vias in the layout script, and pq_out holds the
+       rest with the run to the interstage as a lumped resistor beside its
+       capacitance (failure note 7.1).
+     - gain and psat at every corner with the lumped resistance in place;
+       DRC, LVS and core_mu in ``signoff/pq_core.toml``
+   * - T2
+     - The windings had no capacitance, and the interstage was tuned by
+       less than a drawn winding holds. 40 fF at each interstage terminal
+       with T1's 7 ohm gave 17.94 dB at slow.
+     - serious
+     - Every winding carries its capacitance to substrate at both ends and
+       every transformer its capacitance between windings, from outlines
+       and the kit's layer capacitances, and the tuning capacitors hold
+       the rest (failure note 7.3).
+     - gain and mu at every corner, and ``tests/passivity.test`` with the
+       capacitances in place and a planted indefinite transformer that
+       carries them
+   * - T3
+     - The driver's tap was 2(Vth,hv - Vth,lv), so with lv ff and hv ss
+       it rose to 0.90 V and the driver's margin fell to -0.237 V.
+     - serious
+     - A tap reference that rests on no difference of thresholds (section
+       on the driver's tap in the datasheet).
+     - The rows tap and stress_corners at every corner, stress_mismatch
+       over eight samples, and the skew bench's rows skew_tap,
+       skew_stress, skew_psat and skew_pae at slow and fast
+   * - T4
+     - ``make wake TEMP=-40`` stopped at iverilog, and ``make model`` with
+       two conditions stopped in signoff.
+     - serious for users
+     - TEMP and VDD reach signoff only as arguments, each its own --at,
+       and a condition outside the specified ranges stops the run
+       (failure note 6.8).
+     - ``.ci/run``, which builds through ``make vreg CORNER=fast TEMP=-40
+       VDD=1.32``
+   * - T5
+     - H3 at Psat at the fast corner was -29.4 dBc, inside the 7.25 to
+       7.75 GHz restricted band.
+     - serious for a product
+     - A third-harmonic trap at RFOUT (failure note 7.4), and the
+       rejection that a board filter needs at 2f0 and 3f0 in the
+       datasheet's harmonics section.
+     - The row h3 (at most -35 dBc) at every corner
+   * - T6
+     - With RFOUT at VSWR 3:1 at the fast corner the driver's |Vds|
+       reached 1.656 V.
+     - serious
+     - The driver's swing is bounded whatever the load.
+     - The row vswr_stress: ``bench/vswr.sp`` at fast with the four loads
+       (150 ohm, 30 + j40 ohm, 16.7 ohm and 30 - j40 ohm), 80 carrier
+       cycles each
+   * - V4
+     - A skew check outside signoff would be a judge of the project's own.
+     - serious
+     - The command bench ``bench/skew_bench.tcl`` at the slow and fast
+       corners writes the psat and vreg decks twice from the header that
+       signoff gives it, with one MOS family's library line moved to the
+       other extreme, and logs both library lines of each deck.
+     - The rows skew_tap, skew_stress, skew_psat and skew_pae, and
+       ``tests/skew.test``
