@@ -34,17 +34,17 @@ C {sg13g2_pr/rppd.sym} 250 100 1 0 {name=R4 w=20e-6 l=1.27e-6 model=rppd body=VS
 C {lab_pin.sym} 220 100 0 0 {name=l25 lab=INN}
 C {lab_pin.sym} 280 100 0 0 {name=l26 lab=GN}
 T {20 Ohm gate series damping lifts mu above 5 GHz, scaled with the device width} -200 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M3 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=CLAMP}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M4 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=CLAMP}
 C {lab_pin.sym} 420 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l16 lab=VSS}
-T {gate clamps. With the carrier still on after a power-down they hold the gates within 0.1 V of VSS, so the clamps' own |Vgd| stays within rating} 140 240 0 0 0.2 0.2 {}
+T {gate clamps, sg13_hv because the gates peak near 1.42 V at the cold corner, past the 1.5 V rating less 0.1 V, and the clamps see that as |Vds| and |Vgd|. After a power-down with the carrier still on they hold the gates near VSS} 140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=R1 w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 100 -170 0 0 {name=l18 lab=VG}

@@ -14,15 +14,16 @@
 * would present about 25 ohms to the driver. With lp = 8n and ls = 7n the
 * driver's drains swing to within 25 mV of VSS at full drive, and the output
 * gates get the swing that Psat at the slow corner needs. The primary keeps
-* enough loss at 0.5 GHz for the driver's mu. Tuning is 0.086 pF across each
-* primary, and the windings' own capacitance supplies the rest of the former
-* 0.10 pF. The small-signal peak stays near 2.29 GHz at the typical corner,
-* below the band. A higher interstage resonance drives the driver's drains
-* past their rating at the typical corner and costs Psat at the slow corner.
+* enough loss at 0.5 GHz for the driver's mu. Tuning is 0.055 pF across each
+* primary, and the windings' own capacitance and the driver's drain clamps in
+* pq_top supply the rest. The small-signal peak stays just below the band at
+* the typical corner. A higher interstage resonance costs Psat and PAE there:
+* without the clamps, 0.014 pF of tuning in place of 0.086 pF gave 14.95 dBm
+* and 28.7 % against 15.07 dBm and 30.4 %.
 * Tap decoupling is 3.8 pF at each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=7n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9
-+ cpw=7.5u cpl=7.5u cgw=50u cgl=50u
++ cpw=6u cpl=6u cgw=50u cgl=50u
 
 LPA   DP  pa  {lp/(2*(1+kh))}
 RPA   pa  VD  {3.14159265*f0*lp/q}

@@ -24,6 +24,18 @@ XDRV   INP INN DP DN SP SN VG_DRV DRV_CLAMP VSS pq_drv
 XLSP   SP  VSS VSS pq_coil l=0.3n
 XLSN   SN  VSS VSS pq_coil l=0.3n
 
+* ------------------------------------------------------------------ drain clamps
+* An overdriven drain swings about the tap to about twice its voltage, and
+* further into a mismatched antenna. Each PMOS starts to conduct about 0.42 V
+* above the tap and returns the current to VSS. The gates take the tap
+* through a 5 ns filter, so that the tap's own dip and overshoot when the
+* carrier starts do not move the clamp level. Each well is tied to its drain
+* net, which is the source whenever the clamp conducts.
+XRCL   VD_DRV VCL VSS rppd w=1u l=7.4u
+XCCL   VCL VSS cap_cmim w=30u l=30u m=2
+XMCP   VSS VCL DP DP sg13_lv_pmos w=300u l=0.13u ng=60
+XMCN   VSS VCL DN DN sg13_lv_pmos w=300u l=0.13u ng=60
+
 * ------------------------------------------------------------------ interstage
 XSPLIT DP DN VD_DRV G1P G1N G2P G2N G3P G3N G4P G4N VG_OUT VSS pq_split
 
