@@ -70,6 +70,18 @@ Bfull   full_set 0 v = (temper > 50) ? 22.5m : ((vdd > 1.25) ? 26.5m : 25m)
 Vextra  extra_set 0 dc 0
 Bextra  tap vss i = v(extra_set) * tanh(v(tap) / 0.05)
 
+* ------------------------------------------------------------ reference loop
+* The bandgap loop in pq_bias is broken at the mirror gate by two AC runs.
+* The first holds mirror_g and reads the core's difference diode_b - diode_a,
+* the second holds both diodes and reads the amplifier at mirror_g. The
+* capacitors are open at DC and become 1 F only for the run that needs them.
+Cgap_g   xbias.mirror_g gap_g 1e-18
+Vgap_g   gap_g 0 dc 0 ac 0
+Cgap_a   xbias.diode_a  gap_a 1e-18
+Vgap_a   gap_a 0 dc 0 ac 0
+Cgap_b   xbias.diode_b  gap_b 1e-18
+Vgap_b   gap_b 0 dc 0 ac 0
+
 .control
 set noaskquit
 
@@ -136,5 +148,36 @@ echo "pm_load_deg = $pm_load"
 echo "pm_deg = $&pm"
 echo "vout_idle_v = $vout_idle"
 echo "vout_v = $vout_full"
+.endc
+
+* ------------------------------------------------------------ reference loop
+.control
+alter Vextra dc = 0
+alter @Vgap_g[acmag] = 1
+alter Cgap_g c = 1
+op
+ac dec 40 1e3 1e10
+let core = (v(xbias.diode_b) - v(xbias.diode_a)) / v(xbias.mirror_g)
+set core_plot = $curplot
+
+alter @Vgap_g[acmag] = 0
+alter Cgap_g c = 1e-18
+alter @Vgap_a[acmag] = -0.5
+alter @Vgap_b[acmag] = 0.5
+alter Cgap_a c = 1
+alter Cgap_b c = 1
+ac dec 40 1e3 1e10
+let amp = v(xbias.mirror_g) / (v(xbias.diode_b) - v(xbias.diode_a))
+let ref_loop = -{$core_plot}.core * amp
+let ref_mag = abs(ref_loop)
+let ref_ph = 180/pi*cph(ref_loop)
+meas ac ref_f when ref_mag=1 fall=1
+meas ac ref_ph_u find ref_ph at=ref_f
+let ref_pm = 180 + ref_ph_u
+let ref_ugf = ref_f / 1e6
+let ref_dc = 20*log10(ref_mag[0])
+echo "ref_loop_db = $&ref_dc"
+echo "ref_ugf_mhz = $&ref_ugf"
+echo "ref_pm_deg = $&ref_pm"
 .endc
 .end

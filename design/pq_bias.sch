@@ -286,17 +286,6 @@ C {lab_pin.sym} 1660 2340 0 0 {name=l192 lab=nbias}
 C {lab_pin.sym} 1700 2370 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 1700 2340 0 1 {name=l194 lab=VSS}
 T {input, 5 uA/um} 1740 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2340 0 0 {name=MN1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 2310 0 1 {name=l195 lab=nx1}
-C {lab_pin.sym} 2080 2340 0 0 {name=l196 lab=nbias}
-C {lab_pin.sym} 2120 2370 0 1 {name=l197 lab=VSS}
-C {lab_pin.sym} 2120 2340 0 1 {name=l198 lab=VSS}
-T {25 uA to reference line} 2160 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNC1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l199 lab=pref}
-C {lab_pin.sym} -20 2600 0 0 {name=l200 lab=IREF}
-C {lab_pin.sym} 20 2630 0 1 {name=l201 lab=nx1}
-C {lab_pin.sym} 20 2600 0 1 {name=l202 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MN2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2570 0 1 {name=l203 lab=nx2}
 C {lab_pin.sym} 400 2600 0 0 {name=l204 lab=nbias}
@@ -330,11 +319,6 @@ C {lab_pin.sym} 20 2830 0 1 {name=l223 lab=pfast}
 C {lab_pin.sym} -20 2860 0 0 {name=l224 lab=IREF}
 C {lab_pin.sym} 20 2890 0 1 {name=l225 lab=nx3}
 C {lab_pin.sym} 20 2860 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2860 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2830 0 1 {name=l400 lab=nx1}
-C {lab_pin.sym} 400 2860 0 0 {name=l401 lab=bias_n}
-C {lab_pin.sym} 440 2890 0 1 {name=l402 lab=VSS}
-C {lab_pin.sym} 440 2860 0 1 {name=l403 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2860 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2830 0 1 {name=l404 lab=nx2}
 C {lab_pin.sym} 820 2860 0 0 {name=l405 lab=bias_n}
@@ -353,23 +337,6 @@ C {lab_pin.sym} 1700 2860 0 1 {name=l415 lab=VSS}
 T {hold the cascode sources at VSS in power-down. Left floating, they were pulled below VSS by the falling cascode gates, and the cascodes then saw VDD plus that dip} 480 2900 0 0 0.2 0.2 {}
 T {PMOS bias lines} -60 3010 0 0 0.4 0.4 {}
 L 4 -60 3050 2520 3050 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MPR0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 20 3150 0 1 {name=l228 lab=pref}
-C {lab_pin.sym} -20 3120 0 0 {name=l229 lab=pref}
-C {lab_pin.sym} 20 3120 0 1 {name=l230 lab=VDD}
-T {reference line, 25 uA} 60 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3120 0 0 {name=MPR1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3090 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 440 3150 0 1 {name=l232 lab=vg_hv}
-C {lab_pin.sym} 400 3120 0 0 {name=l233 lab=pref}
-C {lab_pin.sym} 440 3120 0 1 {name=l234 lab=VDD}
-T {50 uA} 480 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 3120 0 0 {name=MPRU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 3090 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 860 3150 0 1 {name=l236 lab=pref}
-C {lab_pin.sym} 820 3120 0 0 {name=l237 lab=bias_on}
-C {lab_pin.sym} 860 3120 0 1 {name=l238 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3120 0 0 {name=MPB0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3090 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 1280 3150 0 1 {name=l240 lab=pbias}
@@ -412,183 +379,245 @@ C {lab_pin.sym} 1660 3380 0 0 {name=l265 lab=bias_on}
 C {lab_pin.sym} 1700 3380 0 1 {name=l266 lab=VDD}
 T {reference voltage} -60 3530 0 0 0.4 0.4 {}
 L 4 -60 3570 2520 3570 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=MHV l=1u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3610 0 1 {name=l267 lab=vg_hv}
-C {lab_pin.sym} -20 3640 0 0 {name=l268 lab=vg_hv}
-C {lab_pin.sym} 20 3670 0 1 {name=l269 lab=VSS}
-C {lab_pin.sym} 20 3640 0 1 {name=l270 lab=VSS}
-T {VREF is twice the threshold difference of MHV and MLV, hv diode at 0.5 uA/um} 60 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3640 0 0 {name=MLV l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3610 0 1 {name=l271 lab=pdv}
-C {lab_pin.sym} 400 3640 0 0 {name=l272 lab=vg_hv}
-C {lab_pin.sym} 440 3670 0 1 {name=l273 lab=vdv}
-C {lab_pin.sym} 440 3640 0 1 {name=l274 lab=VSS}
-T {lv follower at 0.5 uA/um} 480 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3640 0 0 {name=MNHV0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3610 0 1 {name=l275 lab=vg_hv}
-C {lab_pin.sym} 820 3640 0 0 {name=l276 lab=bias_n}
-C {lab_pin.sym} 860 3670 0 1 {name=l277 lab=VSS}
-C {lab_pin.sym} 860 3640 0 1 {name=l278 lab=VSS}
-T {keeps MLV off in power-down} 900 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3640 0 0 {name=RDV w=1u l=28.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 3610 0 1 {name=l279 lab=vdv}
-C {lab_pin.sym} 1260 3670 0 1 {name=l280 lab=rdv_b}
-T {7.5 kohm, 50 uA from 0.38 V} 1320 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3640 0 0 {name=MNDV l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3610 0 1 {name=l281 lab=rdv_b}
-C {lab_pin.sym} 1660 3640 0 0 {name=l282 lab=bias_on}
-C {lab_pin.sym} 1700 3670 0 1 {name=l283 lab=VSS}
-C {lab_pin.sym} 1700 3640 0 1 {name=l284 lab=VSS}
-T {opens in power-down, so MLV cannot leak} 1740 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3640 0 0 {name=MPQ0 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 3610 0 1 {name=l285 lab=VDD}
-C {lab_pin.sym} 2120 3670 0 1 {name=l286 lab=pdv}
-C {lab_pin.sym} 2080 3640 0 0 {name=l287 lab=pdv}
-C {lab_pin.sym} 2120 3640 0 1 {name=l288 lab=VDD}
-T {low Vsg keeps MLV saturated} 2160 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPQ1 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=l289 lab=VDD}
-C {lab_pin.sym} 20 3930 0 1 {name=l290 lab=VREF}
-C {lab_pin.sym} -20 3900 0 0 {name=l291 lab=pdv}
-C {lab_pin.sym} 20 3900 0 1 {name=l292 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3900 0 0 {name=MPQU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3870 0 1 {name=l293 lab=VDD}
-C {lab_pin.sym} 440 3930 0 1 {name=l294 lab=pdv}
-C {lab_pin.sym} 400 3900 0 0 {name=l295 lab=bias_on}
-C {lab_pin.sym} 440 3900 0 1 {name=l296 lab=VDD}
-C {sg13g2_pr/rppd.sym} 840 3900 0 0 {name=RREF1 w=1u l=27.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 3870 0 1 {name=l297 lab=VREF}
-C {lab_pin.sym} 840 3930 0 1 {name=l298 lab=vref_m}
-T {two units of RDV} 900 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3900 0 0 {name=RREF2 w=1u l=27.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 3870 0 1 {name=l299 lab=vref_m}
-C {lab_pin.sym} 1260 3930 0 1 {name=l300 lab=rref_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3900 0 0 {name=MNRF l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3870 0 1 {name=l301 lab=rref_b}
-C {lab_pin.sym} 1660 3900 0 0 {name=l302 lab=bias_on}
-C {lab_pin.sym} 1700 3930 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 1700 3900 0 1 {name=l304 lab=VSS}
-T {half of MNDV, so the ratio holds} 1740 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3900 0 0 {name=MNRF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 3870 0 1 {name=l305 lab=VREF}
-C {lab_pin.sym} 2080 3900 0 0 {name=l306 lab=bias_n}
-C {lab_pin.sym} 2120 3930 0 1 {name=l307 lab=VSS}
-C {lab_pin.sym} 2120 3900 0 1 {name=l308 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 4160 0 0 {name=CREF model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4130 0 1 {name=l309 lab=VREF}
-C {lab_pin.sym} 0 4190 0 1 {name=l310 lab=VSS}
-T {absorbs the error amplifier input charge} 60 4200 0 0 0.2 0.2 {}
-T {driver gate bias} -60 4310 0 0 0.4 0.4 {}
-L 4 -60 4350 2520 4350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPD l=0.5u w=53.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4390 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 20 4450 0 1 {name=l312 lab=vgd_s}
-C {lab_pin.sym} -20 4420 0 0 {name=l313 lab=pbias}
-C {lab_pin.sym} 20 4420 0 1 {name=l314 lab=VDD}
-T {166 uA} 60 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 4420 0 0 {name=MPDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 4390 0 1 {name=l315 lab=vgd_s}
-C {lab_pin.sym} 440 4450 0 1 {name=l316 lab=VG_DRV}
-C {lab_pin.sym} 400 4420 0 0 {name=l317 lab=drv_off}
-C {lab_pin.sym} 440 4420 0 1 {name=l318 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 4420 0 0 {name=MNDD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4390 0 1 {name=l319 lab=vgd_s}
-C {lab_pin.sym} 820 4420 0 0 {name=l320 lab=drv_off}
-C {lab_pin.sym} 860 4450 0 1 {name=l321 lab=VSS}
-C {lab_pin.sym} 860 4420 0 1 {name=l322 lab=VSS}
-T {dumps the current while off, so MPD stays saturated} 900 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4420 0 0 {name=MRD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4390 0 1 {name=l323 lab=VG_DRV}
-C {lab_pin.sym} 1240 4420 0 0 {name=l324 lab=VG_DRV}
-C {lab_pin.sym} 1280 4450 0 1 {name=l325 lab=VSS}
-C {lab_pin.sym} 1280 4420 0 1 {name=l326 lab=VSS}
-T {replica, one 4 um finger of the driver at 40 uA/um. The finger width matches the driver, because the current a micrometre falls for narrower fingers} 1320 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4390 0 1 {name=l327 lab=VG_DRV}
-C {lab_pin.sym} 1660 4420 0 0 {name=l328 lab=drv_off}
-C {lab_pin.sym} 1700 4450 0 1 {name=l329 lab=VSS}
-C {lab_pin.sym} 1700 4420 0 1 {name=l330 lab=VSS}
-T {power-down clamp} 1740 4460 0 0 0.2 0.2 {}
-T {output gate bias} -60 4570 0 0 0.4 0.4 {}
-L 4 -60 4610 2520 4610 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPO l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4650 0 1 {name=l331 lab=VDD}
-C {lab_pin.sym} 20 4710 0 1 {name=l332 lab=vgo_s}
-C {lab_pin.sym} -20 4680 0 0 {name=l333 lab=pout}
-C {lab_pin.sym} 20 4680 0 1 {name=l334 lab=VDD}
-T {200 uA} 60 4720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 4680 0 0 {name=MPOS l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 4650 0 1 {name=l335 lab=vgo_s}
-C {lab_pin.sym} 440 4710 0 1 {name=l336 lab=VG_OUT}
-C {lab_pin.sym} 400 4680 0 0 {name=l337 lab=pa_off}
-C {lab_pin.sym} 440 4680 0 1 {name=l338 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 4680 0 0 {name=MNOD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4650 0 1 {name=l339 lab=vgo_s}
-C {lab_pin.sym} 820 4680 0 0 {name=l340 lab=pa_off}
-C {lab_pin.sym} 860 4710 0 1 {name=l341 lab=VSS}
-C {lab_pin.sym} 860 4680 0 1 {name=l342 lab=VSS}
-T {dumps the current while off} 900 4720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4680 0 0 {name=MRO l=0.45u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4650 0 1 {name=l343 lab=VG_OUT}
-C {lab_pin.sym} 1240 4680 0 0 {name=l344 lab=VG_OUT}
-C {lab_pin.sym} 1280 4710 0 1 {name=l345 lab=VSS}
-C {lab_pin.sym} 1280 4680 0 1 {name=l346 lab=VSS}
-T {replica of the 480 um output device in 5 um fingers, 1:9.6. Sized for 2 mA a device at typ with the drains at VDD} 1320 4720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4680 0 0 {name=MNO0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4650 0 1 {name=l347 lab=VG_OUT}
-C {lab_pin.sym} 1660 4680 0 0 {name=l348 lab=PA_CLAMP}
-C {lab_pin.sym} 1700 4710 0 1 {name=l349 lab=VSS}
-C {lab_pin.sym} 1700 4680 0 1 {name=l350 lab=VSS}
-T {follows the slow PA_CLAMP} 1740 4720 0 0 0.2 0.2 {}
-T {output gate fast charge} -60 4830 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPGA l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 1 {name=l501 lab=VDD}
+C {lab_pin.sym} -20 3640 0 0 {name=l502 lab=mirror_g}
+C {lab_pin.sym} 20 3670 0 1 {name=l503 lab=diode_a}
+C {lab_pin.sym} 20 3640 0 1 {name=l504 lab=VDD}
+T {bandgap mirror, 54 uA a branch. Large for 0.2 mV of threshold mismatch, because a mismatch between the branches lands on QGB alone} 60 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3640 0 0 {name=MPGB l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3610 0 1 {name=l505 lab=VDD}
+C {lab_pin.sym} 400 3640 0 0 {name=l506 lab=mirror_g}
+C {lab_pin.sym} 440 3670 0 1 {name=l507 lab=diode_b}
+C {lab_pin.sym} 440 3640 0 1 {name=l508 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3640 0 0 {name=MPGC l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3610 0 1 {name=l509 lab=VDD}
+C {lab_pin.sym} 820 3640 0 0 {name=l510 lab=mirror_g}
+C {lab_pin.sym} 860 3670 0 1 {name=l511 lab=VREF}
+C {lab_pin.sym} 860 3640 0 1 {name=l512 lab=VDD}
+T {output branch} 900 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3640 0 0 {name=MPGU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3610 0 1 {name=l513 lab=VDD}
+C {lab_pin.sym} 1240 3640 0 0 {name=l514 lab=bias_on}
+C {lab_pin.sym} 1280 3670 0 1 {name=l515 lab=mirror_g}
+C {lab_pin.sym} 1280 3640 0 1 {name=l516 lab=VDD}
+T {holds the mirror off in power-down} 1320 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3640 0 0 {name=MPGL l=2u w=42u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 3610 0 1 {name=l517 lab=VDD}
+C {lab_pin.sym} 1660 3640 0 0 {name=l518 lab=amp_d}
+C {lab_pin.sym} 1700 3670 0 1 {name=l519 lab=amp_d}
+C {lab_pin.sym} 1700 3640 0 1 {name=l520 lab=VDD}
+T {amplifier load at the mirror current density, so the output rests at the mirror gate voltage} 1740 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3640 0 0 {name=MPGO l=2u w=42u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3610 0 1 {name=l521 lab=VDD}
+C {lab_pin.sym} 2080 3640 0 0 {name=l522 lab=amp_d}
+C {lab_pin.sym} 2120 3670 0 1 {name=l523 lab=mirror_g}
+C {lab_pin.sym} 2120 3640 0 1 {name=l524 lab=VDD}
+C {sg13g2_pr/npn13G2.sym} 0 3900 0 0 {name=QGA[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 3870 0 1 {name=l525 lab=diode_a}
+C {lab_pin.sym} -20 3900 0 0 {name=l526 lab=diode_a}
+C {lab_pin.sym} 20 3930 0 1 {name=l527 lab=VSS}
+C {lab_pin.sym} 20 3900 0 1 {name=l528 lab=VSS}
+T {sixteen units, each its own mismatch draw in the kit model} 60 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 3900 0 0 {name=QGB[31:0] model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 440 3870 0 1 {name=l529 lab=diode_n}
+C {lab_pin.sym} 400 3900 0 0 {name=l530 lab=diode_n}
+C {lab_pin.sym} 440 3930 0 1 {name=l531 lab=VSS}
+C {lab_pin.sym} 440 3900 0 1 {name=l532 lab=VSS}
+T {N = 20} 480 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3900 0 0 {name=RGP w=2u l=30.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3870 0 1 {name=l533 lab=diode_b}
+C {lab_pin.sym} 840 3930 0 1 {name=l534 lab=diode_n}
+T {3.9 kohm, 20 uA from VT ln 20} 900 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 3900 0 0 {name=RGA w=2u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 3870 0 1 {name=l535 lab=diode_a}
+C {lab_pin.sym} 1260 3930 0 1 {name=l536 lab=VSS}
+T {19.5 kohm, Vbe/R cancels the slope of RGP} 1320 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 3900 0 0 {name=RGB w=2u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 3870 0 1 {name=l537 lab=diode_b}
+C {lab_pin.sym} 1680 3930 0 1 {name=l538 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RREF w=2u l=106.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 3870 0 1 {name=l539 lab=VREF}
+C {lab_pin.sym} 2100 3930 0 1 {name=l540 lab=VSS}
+T {13.8 kohm, sets VREF} 2160 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=MNGP l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 1 {name=l541 lab=amp_d}
+C {lab_pin.sym} -20 4160 0 0 {name=l542 lab=diode_b}
+C {lab_pin.sym} 20 4190 0 1 {name=l543 lab=amp_tail}
+C {lab_pin.sym} 20 4160 0 1 {name=l544 lab=VSS}
+T {input pair for 0.45 mV of offset, which RREF/RGP multiplies by about four. Its gate capacitance on diode_b sets the second pole} 60 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4160 0 0 {name=MNGM l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4130 0 1 {name=l545 lab=mirror_g}
+C {lab_pin.sym} 400 4160 0 0 {name=l546 lab=diode_a}
+C {lab_pin.sym} 440 4190 0 1 {name=l547 lab=amp_tail}
+C {lab_pin.sym} 440 4160 0 1 {name=l548 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4160 0 0 {name=MNGT l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4130 0 1 {name=l549 lab=amp_tail}
+C {lab_pin.sym} 820 4160 0 0 {name=l550 lab=nbias}
+C {lab_pin.sym} 860 4190 0 1 {name=l551 lab=VSS}
+C {lab_pin.sym} 860 4160 0 1 {name=l552 lab=VSS}
+T {tail 40 uA} 900 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 4160 0 0 {name=CREF model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 4130 0 1 {name=l553 lab=VREF}
+C {lab_pin.sym} 1260 4190 0 1 {name=l554 lab=VSS}
+T {absorbs the error amplifier input charge} 1320 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4160 0 0 {name=MNRF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4130 0 1 {name=l555 lab=VREF}
+C {lab_pin.sym} 1660 4160 0 0 {name=l556 lab=bias_n}
+C {lab_pin.sym} 1700 4190 0 1 {name=l557 lab=VSS}
+C {lab_pin.sym} 1700 4160 0 1 {name=l558 lab=VSS}
+T {VREF at VSS in power-down} 1740 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPGS l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4390 0 1 {name=l559 lab=VDD}
+C {lab_pin.sym} -20 4420 0 0 {name=l560 lab=mirror_g}
+C {lab_pin.sym} 20 4450 0 1 {name=l561 lab=start_x}
+C {lab_pin.sym} 20 4420 0 1 {name=l562 lab=VDD}
+T {replica, a quarter of a mirror branch} 60 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4420 0 0 {name=MNGS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4390 0 1 {name=l563 lab=start_x}
+C {lab_pin.sym} 400 4420 0 0 {name=l564 lab=nbias}
+C {lab_pin.sym} 440 4450 0 1 {name=l565 lab=VSS}
+C {lab_pin.sym} 440 4420 0 1 {name=l566 lab=VSS}
+T {10 uA, so start-up ends near two thirds of the branch current} 480 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4420 0 0 {name=MNGX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4390 0 1 {name=l567 lab=start_x}
+C {lab_pin.sym} 820 4420 0 0 {name=l568 lab=bias_n}
+C {lab_pin.sym} 860 4450 0 1 {name=l569 lab=VSS}
+C {lab_pin.sym} 860 4420 0 1 {name=l570 lab=VSS}
+T {holds the detector low in power-down} 900 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4420 0 0 {name=MPGI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4390 0 1 {name=l571 lab=VDD}
+C {lab_pin.sym} 1240 4420 0 0 {name=l572 lab=start_x}
+C {lab_pin.sym} 1280 4450 0 1 {name=l573 lab=start_g}
+C {lab_pin.sym} 1280 4420 0 1 {name=l574 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MNGI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4390 0 1 {name=l575 lab=start_g}
+C {lab_pin.sym} 1660 4420 0 0 {name=l576 lab=start_x}
+C {lab_pin.sym} 1700 4450 0 1 {name=l577 lab=VSS}
+C {lab_pin.sym} 1700 4420 0 1 {name=l578 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4420 0 0 {name=MNGU l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 4390 0 1 {name=l579 lab=mirror_g}
+C {lab_pin.sym} 2080 4420 0 0 {name=l580 lab=start_g}
+C {lab_pin.sym} 2120 4450 0 1 {name=l581 lab=start_e}
+C {lab_pin.sym} 2120 4420 0 1 {name=l582 lab=VSS}
+T {pulls the mirror gate down until the replica outweighs MNGS} 2160 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MNGE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4650 0 1 {name=l583 lab=start_e}
+C {lab_pin.sym} -20 4680 0 0 {name=l584 lab=bias_on}
+C {lab_pin.sym} 20 4710 0 1 {name=l585 lab=VSS}
+C {lab_pin.sym} 20 4680 0 1 {name=l586 lab=VSS}
+T {opens in power-down} 60 4720 0 0 0.2 0.2 {}
+T {driver gate bias} -60 4830 0 0 0.4 0.4 {}
 L 4 -60 4870 2520 4870 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4940 0 0 {name=MPF l=0.5u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4910 0 1 {name=l351 lab=VDD}
-C {lab_pin.sym} 20 4970 0 1 {name=l352 lab=vgf_s}
-C {lab_pin.sym} -20 4940 0 0 {name=l353 lab=pfast}
-C {lab_pin.sym} 20 4940 0 1 {name=l354 lab=VDD}
-T {1.6 mA, 32 times the line} 60 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 4940 0 0 {name=MPFS l=0.13u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 4910 0 1 {name=l355 lab=vgf_s}
-C {lab_pin.sym} 440 4970 0 1 {name=l356 lab=vgf_d}
-C {lab_pin.sym} 400 4940 0 0 {name=l357 lab=fast_pa_n}
-C {lab_pin.sym} 440 4940 0 1 {name=l358 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4940 0 0 {name=MRF l=0.45u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4910 0 1 {name=l359 lab=vgf_d}
-C {lab_pin.sym} 820 4940 0 0 {name=l360 lab=vgf_d}
-C {lab_pin.sym} 860 4970 0 1 {name=l361 lab=VSS}
-C {lab_pin.sym} 860 4940 0 1 {name=l362 lab=VSS}
-T {8 times MRO, same current density} 900 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4940 0 0 {name=MRSP l=0.13u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 4910 0 1 {name=l363 lab=vgf_d}
-C {lab_pin.sym} 1280 4970 0 1 {name=l364 lab=VG_OUT}
-C {lab_pin.sym} 1240 4940 0 0 {name=l365 lab=fast_pa_n}
-C {lab_pin.sym} 1280 4940 0 1 {name=l366 lab=VDD}
-T {VG_OUT follows vgf_d, no current once it has arrived} 1320 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4940 0 0 {name=MRSN l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4910 0 1 {name=l367 lab=VG_OUT}
-C {lab_pin.sym} 1660 4940 0 0 {name=l368 lab=fast_pa_b}
-C {lab_pin.sym} 1700 4970 0 1 {name=l369 lab=vgf_d}
-C {lab_pin.sym} 1700 4940 0 1 {name=l370 lab=VSS}
-T {regulator bias current} -60 5090 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4940 0 0 {name=MPD l=0.5u w=53.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4910 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 20 4970 0 1 {name=l312 lab=vgd_s}
+C {lab_pin.sym} -20 4940 0 0 {name=l313 lab=pbias}
+C {lab_pin.sym} 20 4940 0 1 {name=l314 lab=VDD}
+T {166 uA} 60 4980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 4940 0 0 {name=MPDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 4910 0 1 {name=l315 lab=vgd_s}
+C {lab_pin.sym} 440 4970 0 1 {name=l316 lab=VG_DRV}
+C {lab_pin.sym} 400 4940 0 0 {name=l317 lab=drv_off}
+C {lab_pin.sym} 440 4940 0 1 {name=l318 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4940 0 0 {name=MNDD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4910 0 1 {name=l319 lab=vgd_s}
+C {lab_pin.sym} 820 4940 0 0 {name=l320 lab=drv_off}
+C {lab_pin.sym} 860 4970 0 1 {name=l321 lab=VSS}
+C {lab_pin.sym} 860 4940 0 1 {name=l322 lab=VSS}
+T {dumps the current while off, so MPD stays saturated} 900 4980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4940 0 0 {name=MRD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4910 0 1 {name=l323 lab=VG_DRV}
+C {lab_pin.sym} 1240 4940 0 0 {name=l324 lab=VG_DRV}
+C {lab_pin.sym} 1280 4970 0 1 {name=l325 lab=VSS}
+C {lab_pin.sym} 1280 4940 0 1 {name=l326 lab=VSS}
+T {replica, one 4 um finger of the driver at 40 uA/um. The finger width matches the driver, because the current a micrometre falls for narrower fingers} 1320 4980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4940 0 0 {name=MND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4910 0 1 {name=l327 lab=VG_DRV}
+C {lab_pin.sym} 1660 4940 0 0 {name=l328 lab=drv_off}
+C {lab_pin.sym} 1700 4970 0 1 {name=l329 lab=VSS}
+C {lab_pin.sym} 1700 4940 0 1 {name=l330 lab=VSS}
+T {power-down clamp} 1740 4980 0 0 0.2 0.2 {}
+T {output gate bias} -60 5090 0 0 0.4 0.4 {}
 L 4 -60 5130 2520 5130 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MPI l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5170 0 1 {name=l371 lab=VDD}
-C {lab_pin.sym} 20 5230 0 1 {name=l372 lab=ib_s}
-C {lab_pin.sym} -20 5200 0 0 {name=l373 lab=pbias}
-C {lab_pin.sym} 20 5200 0 1 {name=l374 lab=VDD}
-T {25 uA} 60 5240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 5200 0 0 {name=MPIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 5170 0 1 {name=l375 lab=ib_s}
-C {lab_pin.sym} 440 5230 0 1 {name=l376 lab=IB_VREG}
-C {lab_pin.sym} 400 5200 0 0 {name=l377 lab=drv_off}
-C {lab_pin.sym} 440 5200 0 1 {name=l378 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 5200 0 0 {name=MNID l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 5170 0 1 {name=l379 lab=ib_s}
-C {lab_pin.sym} 820 5200 0 0 {name=l380 lab=drv_off}
-C {lab_pin.sym} 860 5230 0 1 {name=l381 lab=VSS}
-C {lab_pin.sym} 860 5200 0 1 {name=l382 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MPO l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5170 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 20 5230 0 1 {name=l332 lab=vgo_s}
+C {lab_pin.sym} -20 5200 0 0 {name=l333 lab=pout}
+C {lab_pin.sym} 20 5200 0 1 {name=l334 lab=VDD}
+T {200 uA} 60 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5200 0 0 {name=MPOS l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 5170 0 1 {name=l335 lab=vgo_s}
+C {lab_pin.sym} 440 5230 0 1 {name=l336 lab=VG_OUT}
+C {lab_pin.sym} 400 5200 0 0 {name=l337 lab=pa_off}
+C {lab_pin.sym} 440 5200 0 1 {name=l338 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5200 0 0 {name=MNOD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5170 0 1 {name=l339 lab=vgo_s}
+C {lab_pin.sym} 820 5200 0 0 {name=l340 lab=pa_off}
+C {lab_pin.sym} 860 5230 0 1 {name=l341 lab=VSS}
+C {lab_pin.sym} 860 5200 0 1 {name=l342 lab=VSS}
 T {dumps the current while off} 900 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 5200 0 0 {name=MRO l=0.45u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 5170 0 1 {name=l343 lab=VG_OUT}
+C {lab_pin.sym} 1240 5200 0 0 {name=l344 lab=VG_OUT}
+C {lab_pin.sym} 1280 5230 0 1 {name=l345 lab=VSS}
+C {lab_pin.sym} 1280 5200 0 1 {name=l346 lab=VSS}
+T {replica of the 480 um output device in 5 um fingers, 1:9.6. Sized for 2 mA a device at typ with the drains at VDD} 1320 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5200 0 0 {name=MNO0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 5170 0 1 {name=l347 lab=VG_OUT}
+C {lab_pin.sym} 1660 5200 0 0 {name=l348 lab=PA_CLAMP}
+C {lab_pin.sym} 1700 5230 0 1 {name=l349 lab=VSS}
+C {lab_pin.sym} 1700 5200 0 1 {name=l350 lab=VSS}
+T {follows the slow PA_CLAMP} 1740 5240 0 0 0.2 0.2 {}
+T {output gate fast charge} -60 5350 0 0 0.4 0.4 {}
+L 4 -60 5390 2520 5390 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPF l=0.5u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5430 0 1 {name=l351 lab=VDD}
+C {lab_pin.sym} 20 5490 0 1 {name=l352 lab=vgf_s}
+C {lab_pin.sym} -20 5460 0 0 {name=l353 lab=pfast}
+C {lab_pin.sym} 20 5460 0 1 {name=l354 lab=VDD}
+T {1.6 mA, 32 times the line} 60 5500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5460 0 0 {name=MPFS l=0.13u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 5430 0 1 {name=l355 lab=vgf_s}
+C {lab_pin.sym} 440 5490 0 1 {name=l356 lab=vgf_d}
+C {lab_pin.sym} 400 5460 0 0 {name=l357 lab=fast_pa_n}
+C {lab_pin.sym} 440 5460 0 1 {name=l358 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 5460 0 0 {name=MRF l=0.45u w=400u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5430 0 1 {name=l359 lab=vgf_d}
+C {lab_pin.sym} 820 5460 0 0 {name=l360 lab=vgf_d}
+C {lab_pin.sym} 860 5490 0 1 {name=l361 lab=VSS}
+C {lab_pin.sym} 860 5460 0 1 {name=l362 lab=VSS}
+T {8 times MRO, same current density} 900 5500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5460 0 0 {name=MRSP l=0.13u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 5430 0 1 {name=l363 lab=vgf_d}
+C {lab_pin.sym} 1280 5490 0 1 {name=l364 lab=VG_OUT}
+C {lab_pin.sym} 1240 5460 0 0 {name=l365 lab=fast_pa_n}
+C {lab_pin.sym} 1280 5460 0 1 {name=l366 lab=VDD}
+T {VG_OUT follows vgf_d, no current once it has arrived} 1320 5500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5460 0 0 {name=MRSN l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 5430 0 1 {name=l367 lab=VG_OUT}
+C {lab_pin.sym} 1660 5460 0 0 {name=l368 lab=fast_pa_b}
+C {lab_pin.sym} 1700 5490 0 1 {name=l369 lab=vgf_d}
+C {lab_pin.sym} 1700 5460 0 1 {name=l370 lab=VSS}
+T {regulator bias current} -60 5610 0 0 0.4 0.4 {}
+L 4 -60 5650 2520 5650 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPI l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5690 0 1 {name=l371 lab=VDD}
+C {lab_pin.sym} 20 5750 0 1 {name=l372 lab=ib_s}
+C {lab_pin.sym} -20 5720 0 0 {name=l373 lab=pbias}
+C {lab_pin.sym} 20 5720 0 1 {name=l374 lab=VDD}
+T {25 uA} 60 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5720 0 0 {name=MPIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 5690 0 1 {name=l375 lab=ib_s}
+C {lab_pin.sym} 440 5750 0 1 {name=l376 lab=IB_VREG}
+C {lab_pin.sym} 400 5720 0 0 {name=l377 lab=drv_off}
+C {lab_pin.sym} 440 5720 0 1 {name=l378 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5720 0 0 {name=MNID l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5690 0 1 {name=l379 lab=ib_s}
+C {lab_pin.sym} 820 5720 0 0 {name=l380 lab=drv_off}
+C {lab_pin.sym} 860 5750 0 1 {name=l381 lab=VSS}
+C {lab_pin.sym} 860 5720 0 1 {name=l382 lab=VSS}
+T {dumps the current while off} 900 5760 0 0 0.2 0.2 {}
 L 4 -600 -330 2520 -330 {}
 T {pq_bias.sch   bias mirror, reference and enable receivers} -600 -310 0 0 0.5 0.5 {}
 L 4 -600 -250 2520 -250 {}
