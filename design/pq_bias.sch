@@ -467,46 +467,56 @@ C {lab_pin.sym} 1660 4160 0 0 {name=l556 lab=bias_n}
 C {lab_pin.sym} 1700 4190 0 1 {name=l557 lab=VSS}
 C {lab_pin.sym} 1700 4160 0 1 {name=l558 lab=VSS}
 T {VREF at VSS in power-down} 1740 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPGS l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPGS l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 1 {name=l559 lab=VDD}
 C {lab_pin.sym} -20 4420 0 0 {name=l560 lab=mirror_g}
-C {lab_pin.sym} 20 4450 0 1 {name=l561 lab=start_x}
+C {lab_pin.sym} 20 4450 0 1 {name=l561 lab=start_r}
 C {lab_pin.sym} 20 4420 0 1 {name=l562 lab=VDD}
-T {replica, a quarter of a mirror branch} 60 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 4420 0 0 {name=MNGS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 4390 0 1 {name=l563 lab=start_x}
-C {lab_pin.sym} 400 4420 0 0 {name=l564 lab=nbias}
+T {replica, an eighth of a mirror branch} 60 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4420 0 0 {name=MNGR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4390 0 1 {name=l563 lab=start_r}
+C {lab_pin.sym} 400 4420 0 0 {name=l564 lab=start_r}
 C {lab_pin.sym} 440 4450 0 1 {name=l565 lab=VSS}
 C {lab_pin.sym} 440 4420 0 1 {name=l566 lab=VSS}
-T {10 uA, so start-up ends near two thirds of the branch current} 480 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 4420 0 0 {name=MNGX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4390 0 1 {name=l567 lab=start_x}
-C {lab_pin.sym} 820 4420 0 0 {name=l568 lab=bias_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4420 0 0 {name=MNGQ l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4390 0 1 {name=l567 lab=start_d}
+C {lab_pin.sym} 820 4420 0 0 {name=l568 lab=start_r}
 C {lab_pin.sym} 860 4450 0 1 {name=l569 lab=VSS}
 C {lab_pin.sym} 860 4420 0 1 {name=l570 lab=VSS}
-T {holds the detector low in power-down} 900 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4420 0 0 {name=MPGI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4420 0 0 {name=MPGQ l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 4390 0 1 {name=l571 lab=VDD}
-C {lab_pin.sym} 1240 4420 0 0 {name=l572 lab=start_x}
-C {lab_pin.sym} 1280 4450 0 1 {name=l573 lab=start_g}
+C {lab_pin.sym} 1240 4420 0 0 {name=l572 lab=start_p}
+C {lab_pin.sym} 1280 4450 0 1 {name=l573 lab=start_d}
 C {lab_pin.sym} 1280 4420 0 1 {name=l574 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MNGI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4390 0 1 {name=l575 lab=start_g}
-C {lab_pin.sym} 1660 4420 0 0 {name=l576 lab=start_x}
+T {5 uA, three quarters of the replica current. Only the shortfall reaches MNGD} 1320 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MNGD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4390 0 1 {name=l575 lab=start_d}
+C {lab_pin.sym} 1660 4420 0 0 {name=l576 lab=start_d}
 C {lab_pin.sym} 1700 4450 0 1 {name=l577 lab=VSS}
 C {lab_pin.sym} 1700 4420 0 1 {name=l578 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4420 0 0 {name=MNGU l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4420 0 0 {name=MNGU l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 4390 0 1 {name=l579 lab=mirror_g}
-C {lab_pin.sym} 2080 4420 0 0 {name=l580 lab=start_g}
-C {lab_pin.sym} 2120 4450 0 1 {name=l581 lab=start_e}
+C {lab_pin.sym} 2080 4420 0 0 {name=l580 lab=start_d}
+C {lab_pin.sym} 2120 4450 0 1 {name=l581 lab=VSS}
 C {lab_pin.sym} 2120 4420 0 1 {name=l582 lab=VSS}
-T {pulls the mirror gate down until the replica outweighs MNGS} 2160 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MNGE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4650 0 1 {name=l583 lab=start_e}
-C {lab_pin.sym} -20 4680 0 0 {name=l584 lab=bias_on}
+T {twenty times the shortfall pulls the mirror gate down, and lets go before the amplifier has the full current} 2160 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MNGN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4650 0 1 {name=l583 lab=start_p}
+C {lab_pin.sym} -20 4680 0 0 {name=l584 lab=nbias}
 C {lab_pin.sym} 20 4710 0 1 {name=l585 lab=VSS}
 C {lab_pin.sym} 20 4680 0 1 {name=l586 lab=VSS}
-T {opens in power-down} 60 4720 0 0 0.2 0.2 {}
+T {10 uA from nbias. The pbias line starts too late for this} 60 4720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 4680 0 0 {name=MPGN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 4650 0 1 {name=l587 lab=VDD}
+C {lab_pin.sym} 400 4680 0 0 {name=l588 lab=start_p}
+C {lab_pin.sym} 440 4710 0 1 {name=l589 lab=start_p}
+C {lab_pin.sym} 440 4680 0 1 {name=l590 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 4680 0 0 {name=MPGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 4650 0 1 {name=l591 lab=VDD}
+C {lab_pin.sym} 820 4680 0 0 {name=l592 lab=bias_on}
+C {lab_pin.sym} 860 4710 0 1 {name=l593 lab=start_p}
+C {lab_pin.sym} 860 4680 0 1 {name=l594 lab=VDD}
+T {holds MPGQ off in power-down} 900 4720 0 0 0.2 0.2 {}
 T {driver gate bias} -60 4830 0 0 0.4 0.4 {}
 L 4 -60 4870 2520 4870 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4940 0 0 {name=MPD l=0.5u w=53.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
