@@ -483,23 +483,23 @@ C {lab_pin.sym} 860 4390 0 1 {name=l567 lab=start_d}
 C {lab_pin.sym} 820 4420 0 0 {name=l568 lab=start_r}
 C {lab_pin.sym} 860 4450 0 1 {name=l569 lab=VSS}
 C {lab_pin.sym} 860 4420 0 1 {name=l570 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4420 0 0 {name=MPGQ l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4420 0 0 {name=MPGQ l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 4390 0 1 {name=l571 lab=VDD}
 C {lab_pin.sym} 1240 4420 0 0 {name=l572 lab=start_p}
 C {lab_pin.sym} 1280 4450 0 1 {name=l573 lab=start_d}
 C {lab_pin.sym} 1280 4420 0 1 {name=l574 lab=VDD}
-T {5 uA, three quarters of the replica current. Only the shortfall reaches MNGD} 1320 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MNGD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.7 uA, some 55 % of the replica current. Only the shortfall reaches MNGD} 1320 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4420 0 0 {name=MNGD l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4390 0 1 {name=l575 lab=start_d}
 C {lab_pin.sym} 1660 4420 0 0 {name=l576 lab=start_d}
 C {lab_pin.sym} 1700 4450 0 1 {name=l577 lab=VSS}
 C {lab_pin.sym} 1700 4420 0 1 {name=l578 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4420 0 0 {name=MNGU l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4420 0 0 {name=MNGU l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 4390 0 1 {name=l579 lab=mirror_g}
 C {lab_pin.sym} 2080 4420 0 0 {name=l580 lab=start_d}
 C {lab_pin.sym} 2120 4450 0 1 {name=l581 lab=VSS}
 C {lab_pin.sym} 2120 4420 0 1 {name=l582 lab=VSS}
-T {twenty times the shortfall pulls the mirror gate down, and lets go before the amplifier has the full current} 2160 4460 0 0 0.2 0.2 {}
+T {twenty times the shortfall pulls the mirror gate down. Long, because its leakage at lv ff and 85 C pulled VREF up by 30 mV when it was short} 2160 4460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MNGN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 1 {name=l583 lab=start_p}
 C {lab_pin.sym} -20 4680 0 0 {name=l584 lab=nbias}
