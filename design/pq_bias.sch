@@ -384,7 +384,7 @@ C {lab_pin.sym} 20 3610 0 1 {name=l501 lab=VDD}
 C {lab_pin.sym} -20 3640 0 0 {name=l502 lab=mirror_g}
 C {lab_pin.sym} 20 3670 0 1 {name=l503 lab=diode_a}
 C {lab_pin.sym} 20 3640 0 1 {name=l504 lab=VDD}
-T {bandgap mirror, 54 uA a branch. Large for 0.2 mV of threshold mismatch, because a mismatch between the branches lands on QGB alone} 60 3680 0 0 0.2 0.2 {}
+T {bandgap mirror, 54 uA a branch. Large for 0.14 mV of threshold mismatch, because a mismatch between the branches lands on QGB alone} 60 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 3640 0 0 {name=MPGB l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 3610 0 1 {name=l505 lab=VDD}
 C {lab_pin.sym} 400 3640 0 0 {name=l506 lab=mirror_g}
@@ -424,7 +424,7 @@ C {lab_pin.sym} 440 3870 0 1 {name=l529 lab=diode_n}
 C {lab_pin.sym} 400 3900 0 0 {name=l530 lab=diode_n}
 C {lab_pin.sym} 440 3930 0 1 {name=l531 lab=VSS}
 C {lab_pin.sym} 440 3900 0 1 {name=l532 lab=VSS}
-T {N = 20} 480 3940 0 0 0.2 0.2 {}
+T {thirty-two units of ten emitters, N = 20} 480 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 3900 0 0 {name=RGP w=2u l=30.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3870 0 1 {name=l533 lab=diode_b}
 C {lab_pin.sym} 840 3930 0 1 {name=l534 lab=diode_n}
@@ -445,7 +445,7 @@ C {lab_pin.sym} 20 4130 0 1 {name=l541 lab=amp_d}
 C {lab_pin.sym} -20 4160 0 0 {name=l542 lab=diode_b}
 C {lab_pin.sym} 20 4190 0 1 {name=l543 lab=amp_tail}
 C {lab_pin.sym} 20 4160 0 1 {name=l544 lab=VSS}
-T {input pair for 0.45 mV of offset, which RREF/RGP multiplies by about four. Its gate capacitance on diode_b sets the second pole} 60 4200 0 0 0.2 0.2 {}
+T {input pair for 0.6 mV of offset (one sigma), which VREF sees about four times over. Its gate capacitance on diode_b sets the second pole} 60 4200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 4160 0 0 {name=MNGM l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4130 0 1 {name=l545 lab=mirror_g}
 C {lab_pin.sym} 400 4160 0 0 {name=l546 lab=diode_a}
