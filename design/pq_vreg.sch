@@ -93,12 +93,12 @@ C {lab_pin.sym} 440 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 440 520 0 1 {name=l56 lab=VSS}
 T {power-down} -60 670 0 0 0.4 0.4 {}
 L 4 -60 710 2520 710 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPGO l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPGO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 20 810 0 1 {name=l58 lab=gate}
 C {lab_pin.sym} -20 780 0 0 {name=l59 lab=EN}
 C {lab_pin.sym} 20 780 0 1 {name=l60 lab=VDD}
-T {turns the pass device off within a nanosecond} 60 820 0 0 0.2 0.2 {}
+T {weak, so the pass device turns off over about 10 ns and the supply current falls slowly enough that VDD stays within 80 mV of its setting} 60 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=MPRO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 440 810 0 1 {name=l62 lab=pr}
