@@ -172,6 +172,8 @@ if {$bench eq "wake"} {
     puts [format "  envelope error at READY             %8.3f dB" [figure ready_error_db]]
     puts [format "  drift after EN + 300 ns             %8.3f dB" [figure drift_db]]
     puts [format "  Pout after wake-up                  %8.2f dBm" [figure pout_dbm]]
+    puts [format "  driver's largest |Vds|              %8.3f V (lv rating 1.5)" [figure drv_vds_peak_v]]
+    puts [format "  driver's tap, largest after drv_en  %8.3f V" [figure tap_peak_v]]
     puts "  envelope table: [file join $point wake_envelope.txt]"
     puts $ran
     exit 0

@@ -81,6 +81,7 @@ let n_stop = floor((t_en + 300e-9) * f0) + 100
 let t_stop = n_stop * period
 let t_step = period / 40
 save v(rfout) v(en) v(ready) v(bias_en) v(drv_en) v(pa_en) vsup#branch
++ v(xtop.dp) v(xtop.dn) v(xtop.sp) v(xtop.sn) v(xtop.vd_drv)
 tran $&t_step $&t_stop 0 $&t_step
 write wake.raw v(rfout) v(en) v(ready) v(bias_en) v(drv_en) v(pa_en)
 
@@ -97,5 +98,20 @@ let p_out = ((2 * out_c / window)^2 + (2 * out_s / window)^2) / (2 * 50)
 let pout_dbm = 10 * log10(p_out / 1e-3)
 echo "wake run: $&n_stop carrier cycles"
 echo "pout_dbm = $&pout_dbm"
+
+* the driver's drains and its tap through the whole wake-up
+let vds_p = v(xtop.dp) - v(xtop.sp)
+let vds_n = v(xtop.dn) - v(xtop.sn)
+meas tran vds_p_max max vds_p
+meas tran vds_n_max max vds_n
+meas tran t_drv when v(drv_en)=0.5 rise=1
+meas tran tap_max max v(xtop.vd_drv) from=$&t_drv to=$&t_stop
+let drv_vds_peak_v = vds_p_max
+if vds_n_max > vds_p_max
+  let drv_vds_peak_v = vds_n_max
+end
+let tap_peak_v = tap_max
+echo "drv_vds_peak_v = $&drv_vds_peak_v"
+echo "tap_peak_v = $&tap_peak_v"
 .endc
 .end

@@ -51,7 +51,7 @@ T {error amplifier} -60 150 0 0 0.4 0.4 {}
 L 4 -60 190 2520 190 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNR l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=pr}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=VREF}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vref_f}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VSS}
 T {symmetric OTA, input pair at 5 uA/um} 60 300 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ T {start-up assist} -60 930 0 0 0.4 0.4 {}
 L 4 -60 970 2520 970 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNSU l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l73 lab=gate}
-C {lab_pin.sym} -20 1040 0 0 {name=l74 lab=VREF}
+C {lab_pin.sym} -20 1040 0 0 {name=l74 lab=vref_f}
 C {lab_pin.sym} 20 1070 0 1 {name=l75 lab=su}
 C {lab_pin.sym} 20 1040 0 1 {name=l76 lab=VSS}
 T {pulls the pass gate toward VOUT until VOUT is within a threshold of VREF} 60 1080 0 0 0.2 0.2 {}
@@ -143,6 +143,15 @@ C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=RZ w=2u l=4u model=rppd body=VSS spice
 C {lab_pin.sym} 840 1270 0 1 {name=l87 lab=VOUT}
 C {lab_pin.sym} 840 1330 0 1 {name=l88 lab=cc}
 T {540 ohm, zero near 150 MHz} 900 1340 0 0 0.2 0.2 {}
+T {reference filter} -60 1450 0 0 0.4 0.4 {}
+L 4 -60 1490 2520 1490 {}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RFIL w=1u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1530 0 1 {name=l89 lab=VREF}
+C {lab_pin.sym} 0 1590 0 1 {name=l90 lab=vref_f}
+T {26 kohm with CFIL, 52 ns. The bandgap overshoots to about 1.2 V for 20 ns after bias_en, and the tap must not follow it once drv_en is up} 60 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1560 0 0 {name=CFIL model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l91 lab=vref_f}
+C {lab_pin.sym} 420 1590 0 1 {name=l92 lab=VSS}
 L 4 -600 -330 2520 -330 {}
 T {pq_vreg.sch   driver feed regulator, 0.75 V} -600 -310 0 0 0.5 0.5 {}
 L 4 -600 -250 2520 -250 {}

@@ -21,7 +21,10 @@ two series pairs in parallel and sums them into one single-ended output.
 Every unit amplifier, the driver included, has an inductive degeneration
 coil of Q 10 at each source, which gives up some MSG for a higher Edwards mu
 in both differential and common mode. The driver's centre tap is fed from a
-regulated 0.75 V, so the lv drains stay within their rating in compression.
+regulator at 0.75 V, whose reference is a bandgap in the bias block, and a
+PMOS clamp on each driver drain conducts from about 0.42 V above the tap,
+so the lv drains stay within their rating in compression and into a
+mismatched load. A third-harmonic trap at RFOUT keeps H3 under -35 dBc.
 A SystemVerilog sequencer on a 32 MHz clock steps bias, driver and output
 stage on in that order. The drawn core holds the four output units with
 their power-down switches, and the coils and transformers lie outside it.

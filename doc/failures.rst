@@ -564,3 +564,87 @@ slow corner 19.00 dB (``signoff sim`` of psat at fast and gain at slow on
 commit c051636). The same commit left the driver at fast 0.010 V past its
 rating (driver M2, |Vds| 1.510 V with the tap at 0.762 V), so CI failed on
 the stress row.
+
+7.5 Driver tap reference
+------------------------
+
+The tap reference was twice the difference of an hv and an lv threshold,
+so the kit's separate lv and hv corners moved it: with lv ff and hv ss at
+1.32 V and -40 C the tap was 0.90 V and the driver's margin -0.237 V, and
+with lv ss and hv ff 0.60 V. VREF now comes from a bandgap of the Banba
+kind in pq_bias, with npn13G2 diodes of 16 and 32 units (N of 20), rppd
+ratios, a PMOS mirror and a one-stage amplifier. Six trials failed on the
+way. A mirror of W/L 8 left the amplifier no room at ss and -40 C, so its
+W/L is 64. An amplifier load at another current density from the mirror's
+put 2 to 4 mV between the diodes and 10 to 20 mV on VREF, so the two now
+run at the same density. One HBT pair gave VREF a sigma of 23 mV, because
+the kit's mismatch model gives every npn13G2 instance a 10 % area sigma
+whatever its emitter count, so each diode is an array of separate
+instances (5.1 mV over 30 samples at typ). A start-up that released on an
+inverter threshold left some samples in a false state at 0.24 V, so the
+start-up now compares a replica of the mirror current with a current from
+the bias line. A large input pair on the slower diode node gave 40 degrees
+of loop margin at cold and fast, so the pair is smaller and the currents
+doubled. A short start-up pull-down leaked 0.7 uA at lv ff with hv ss and
+85 C and raised VREF by 30 mV, so it is long and its threshold lower. Shown
+by the vreg bench at the four corners and, by hand, at the four skews.
+
+7.6 Driver drain past its rating
+--------------------------------
+
+With any tap near 0.75 V an overdriven drain swings to about twice the
+tap. At the fast corner the driver's |Vds| reached 1.510 V, 1.446 V of it
+in steady state and the rest from the tap's overshoot to 0.83 V when the
+carrier starts, and into a VSWR 3:1 load it reached 1.65 V. A 300 um lv
+PMOS on each drain, its gate on the tap through a 5 ns filter and its well
+on the drain, now conducts into VSS from about 0.42 V above the tap. The
+filter keeps the clamp level from following the tap's start. The
+interstage's tuning falls from 0.086 to 0.055 pF to give back the clamps'
+capacitance, which had cost 0.32 dB of gain at the slow corner. The
+driver's gate clamps are sg13_hv, because at cold the gates peak near 1.42
+V, which the lv clamps saw as |Vds| and |Vgd|. An NMOS diode into the tap
+had a sharper knee but followed the tap's overshoot, a larger tap capacitor
+cut the regulator's phase margin at fast to 51 degrees, and stacks of lv
+diodes to VSS conducted from 1.0 V (two) or not at all (three). Shown by
+psat at every corner and the four VSWR loads at fast.
+
+7.7 Efficiency at the typical corner
+------------------------------------
+
+At the typical corner the driver's drain reaches 1.40 to 1.43 V without
+the clamps, so they conduct there too, and PAE at typ fell from 30.4 to
+28.7 %, under the 30 % stretch goal. A 150 um clamp gave 29.2 %, 150 um
+with the interstage tuning back at 0.086 pF 29.5 % and 18.90 dB of gain at
+slow, and no clamp 29.9 % with the driver at 0.067 V of margin at typ. The
+stretch goal is left unmet. Shown by psat at typ and gain at slow on copies
+of the design.
+
+7.8 Supply overshoot at a power-down
+------------------------------------
+
+With the driver's rating held, the margin at the fast corner was set by
+the enable receivers in pq_bias and pq_vreg, 0.089 V, because VDD rang up
+to 1.411 V when every enable dropped. The regulator's pass device turned
+off within a nanosecond and took the drive, and so the core's current,
+with it. Its pull-up is now 1 um wide, so the supply current falls over
+about 10 ns and VDD peaks at 1.39 V. A pull-up of 0.5/0.5 um let the
+driver's gates swing against a falling drain and left 0.060 V. Shown by
+psat at the fast corner on copies of the design.
+
+7.9 Driver drains during the wake-up
+------------------------------------
+
+The bandgap overshoots as it starts: its amplifier sees the larger diode
+lag behind RGP and pulls the mirror gate too far, so VREF rose to about
+1.19 V some 40 ns after bias_en and came back only about 65 ns after it.
+drv_en comes one cycle after bias_en, so the regulator followed VREF, the
+tap reached 1.099 V and the driver's drains 1.893 V of |Vds| in the wake
+run at the fast corner, against the 1.5 V rating. The psat runs start from
+the operating point and could not see it. pq_vreg now takes VREF through
+26 kohm and 2 pF (52 ns), so the tap rises smoothly. The same run gives
+1.298 V and a tap peak of 0.779 V, and the envelope settles 191.9 ns after
+EN against 129.2 ns. The wake bench now prints the driver's largest |Vds|
+and a row holds it 0.1 V under the rating. An RC copy of the slow diode's
+delay on the other diode and other start-up circuits left VREF's peak near
+1.0 V. Shown by wake runs at the fast corner on copies of the design, with
+the driver's drains and the tap saved.
