@@ -161,12 +161,16 @@ $(RUNS)/%.txt:
 
 # ---------------------------------------------------------------- tests
 
+# The core's configuration runs beside the macro's, because it is mostly
+# single-threaded tools that fit beside the macro's simulations; its log is
+# printed once the macro's run has finished.
 test: build
 	tclsh tests/all.tcl
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
-	done; \
+	@mkdir -p build/logs; \
+	signoff run signoff/pq_core.toml > build/logs/pq_core.log 2>&1 & core=$$!; \
+	status=0; signoff run signoff/pewter_quad.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/logs/pq_core.log; \
 	echo "---------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
