@@ -145,10 +145,10 @@ C {lab_pin.sym} 840 1330 0 1 {name=l88 lab=cc}
 T {540 ohm, zero near 150 MHz} 900 1340 0 0 0.2 0.2 {}
 T {reference filter} -60 1450 0 0 0.4 0.4 {}
 L 4 -60 1490 2520 1490 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RFIL w=1u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RFIL w=1u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l89 lab=VREF}
 C {lab_pin.sym} 0 1590 0 1 {name=l90 lab=vref_f}
-T {26 kohm with CFIL, 52 ns. The bandgap overshoots to about 1.2 V for 20 ns after bias_en, and the tap must not follow it once drv_en is up} 60 1600 0 0 0.2 0.2 {}
+T {13 kohm with CFIL, 26 ns. The bandgap overshoots to about 1.2 V for about 20 ns after bias_en, and the tap must not follow it once drv_en is up} 60 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1560 0 0 {name=CFIL model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 1 {name=l91 lab=vref_f}
 C {lab_pin.sym} 420 1590 0 1 {name=l92 lab=VSS}

@@ -183,3 +183,57 @@ sets at the typical corner only, is not reached at ff_wcs (28.9 %).
 
 The power-down row is held at 85 C by the specification, so the pdown bench
 ran at 85 C at every crossing, not at the crossing's own temperature.
+
+4 The kit's RF MOS model
+========================
+
+Every sign-off run uses the kit's quasi-static MOS model (rfmode 0). The
+kit's RF model (rfmode 1) adds non-quasi-static charge, a gate resistance
+of rshg 3 ohm/sq and rgo 40 ohm, substrate resistances and a wider charge
+width (dwq 0.48 um a finger), and takes about three times the CPU time in
+a transient. It was run once at typ and slow with
+``tclsh bench/rf_crossing.tcl``, which copies a finished run of ``signoff
+sim --samples 0``, sets rfmode=1 on every MOS instance of its cells (the
+folded core included) and runs the deck and its post scripts again. The
+runs were made on commit 42e9120. The figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - typ, rfmode 0
+     - typ, rfmode 1
+     - slow, rfmode 0
+     - slow, rfmode 1
+   * - Small-signal gain, lowest from 2.40 to 2.4835 GHz (dB)
+     - 20.62
+     - 18.59
+     - 19.14
+     - 17.12
+   * - Psat at 2.44 GHz (dBm)
+     - 14.88
+     - RFPT
+     - 13.38
+     - RFPS
+   * - PAE at Psat (%)
+     - 28.7
+     - RFAT
+     - 26.0
+     - RFAS
+
+The RF model costs about 2 dB of gain, which takes the slow corner under
+the specification's 18 dB, so this crossing is a finding and is listed in
+signoff/pending. Nearly all of it is the driver. At slow, rfmode 1 on the
+hv devices alone gives 18.96 dB and on the lv devices alone 17.30 dB. The
+kit applies rgo to each instance, not to each finger, so the driver's
+160 um device, one instance of 40 fingers, gets about 43 ohm of gate
+resistance (the real part of its input admittance at 2.44 GHz is 348 uS
+against 5 uS on the quasi-static model). Written as 40 one-finger
+instances it gets about 4.5 ohm, and the gain at slow is 17.59 dB with
+every device on the RF model. The remaining 1.5 dB is the wider charge
+width and the substrate network, which detune the input match and the
+interstage and load the driver. The driver's own layout will decide which
+view holds, so it is drawn and extracted before the gain at slow is
+retuned against it.

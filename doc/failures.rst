@@ -641,10 +641,13 @@ drv_en comes one cycle after bias_en, so the regulator followed VREF, the
 tap reached 1.099 V and the driver's drains 1.893 V of |Vds| in the wake
 run at the fast corner, against the 1.5 V rating. The psat runs start from
 the operating point and could not see it. pq_vreg now takes VREF through
-26 kohm and 2 pF (52 ns), so the tap rises smoothly. The same run gives
-1.298 V and a tap peak of 0.779 V, and the envelope settles 191.9 ns after
-EN against 129.2 ns. The wake bench now prints the driver's largest |Vds|
-and a row holds it 0.1 V under the rating. An RC copy of the slow diode's
-delay on the other diode and other start-up circuits left VREF's peak near
-1.0 V. Shown by wake runs at the fast corner on copies of the design, with
-the driver's drains and the tap saved.
+13 kohm and 2 pF (26 ns), so the tap rises smoothly. The wake run at fast
+then gives 1.342 V of |Vds| and a tap peak of 0.790 V, and the envelope
+settles 150.6 ns after EN against 129.2 ns, and 216.1 ns at slow. A 52 ns
+filter held the drains to 1.298 V but settled at slow only after 260.0 ns,
+with the envelope 0.61 dB short at READY. The wake bench now prints the
+driver's largest |Vds|, and a row holds it 0.1 V under the rating. An RC
+copy of the slow diode's delay on the other diode and other start-up
+circuits left VREF's peak near 1.0 V. Shown by wake runs at the fast and
+slow corners on copies of the design, with the driver's drains and the tap
+saved.
