@@ -83,7 +83,10 @@ if {[catch {exec ngspice -b [file join $target run.sp] > [file join $target run.
 }
 set log [slurp [file join $target run.log]]
 
+# The stress measurement knows the ratings of the kit's quasi-static model
+# names only, so it refuses these runs; the other figures still print.
 set post ""
+set post_failed ""
 if {[file exists [file join $target post.log.cmd]]} {
     if {![regexp {bash -e -o pipefail -c '([^']*)'} [slurp [file join $target post.log.cmd]] -> command]} {
         fail "unreadable post command in [file join $target post.log.cmd]"
@@ -91,9 +94,10 @@ if {[file exists [file join $target post.log.cmd]]} {
     set env(SIGNOFF_DIR) $target
     cd $root
     if {[catch {exec bash -e -o pipefail -c $command 2>@1} post]} {
-        fail "post scripts failed in $target: $post"
+        set post_failed $post
+        set post ""
     }
-    spill [file join $target post.log] $post
+    spill [file join $target post.log] "$post$post_failed"
 }
 
 # ---------------------------------------------------------------- figures
@@ -109,3 +113,6 @@ if {$figures == 0} {
     fail "no figures in $target"
 }
 puts "rf_crossing: $bench at $corner on the RF MOS model; run folder $target"
+if {$post_failed ne ""} {
+    fail "post scripts failed, their figures are missing: [lindex [split $post_failed "\n"] 0]"
+}

@@ -214,16 +214,18 @@ table.
      - 17.12
    * - Psat at 2.44 GHz (dBm)
      - 14.88
-     - RFPT
+     - 14.56
      - 13.38
-     - RFPS
+     - 13.02
    * - PAE at Psat (%)
      - 28.7
-     - RFAT
+     - 27.7
      - 26.0
-     - RFAS
+     - 24.7
 
-The RF model costs about 2 dB of gain, which takes the slow corner under
+The stress measurement knows the ratings under the quasi-static model's
+names only, so it refuses these runs, and no stress margin is given on the
+RF model. The RF model costs about 2 dB of gain and 0.3 to 0.4 dB of Psat, which takes the slow corner under
 the specification's 18 dB, so this crossing is a finding and is listed in
 signoff/pending. Nearly all of it is the driver. At slow, rfmode 1 on the
 hv devices alone gives 18.96 dB and on the lv devices alone 17.30 dB. The
