@@ -225,9 +225,10 @@ table.
 
 The stress measurement knows the ratings under the quasi-static model's
 names only, so it refuses these runs, and no stress margin is given on the
-RF model. The RF model costs about 2 dB of gain and 0.3 to 0.4 dB of Psat, which takes the slow corner under
-the specification's 18 dB, so this crossing is a finding and is listed in
-signoff/pending. Nearly all of it is the driver. At slow, rfmode 1 on the
+RF model. The RF model costs 0.3 to 0.4 dB of Psat and about 2 dB of
+gain, which takes the slow corner under the specification's 18 dB, so this
+crossing is a finding and is listed in signoff/pending. Nearly all of the
+gain is lost in the driver. At slow, rfmode 1 on the
 hv devices alone gives 18.96 dB and on the lv devices alone 17.30 dB. The
 kit applies rgo to each instance, not to each finger, so the driver's
 160 um device, one instance of 40 fingers, gets about 43 ohm of gate
