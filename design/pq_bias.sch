@@ -413,18 +413,18 @@ C {lab_pin.sym} 2120 3610 0 1 {name=l521 lab=VDD}
 C {lab_pin.sym} 2080 3640 0 0 {name=l522 lab=amp_d}
 C {lab_pin.sym} 2120 3670 0 1 {name=l523 lab=mirror_g}
 C {lab_pin.sym} 2120 3640 0 1 {name=l524 lab=VDD}
-C {sg13g2_pr/npn13G2.sym} 0 3900 0 0 {name=QGA[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 3900 0 0 {name=QGA[3:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 3870 0 1 {name=l525 lab=diode_a}
 C {lab_pin.sym} -20 3900 0 0 {name=l526 lab=diode_a}
 C {lab_pin.sym} 20 3930 0 1 {name=l527 lab=VSS}
 C {lab_pin.sym} 20 3900 0 1 {name=l528 lab=VSS}
-T {sixteen units, each its own mismatch draw in the kit model} 60 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 3900 0 0 {name=QGB[31:0] model=npn13G2 spiceprefix=X Nx=10}
+T {four units of two emitters, each its own mismatch draw in the kit model. Every instance adds a thermal node, so the count is held down} 60 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 3900 0 0 {name=QGB[15:0] model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 440 3870 0 1 {name=l529 lab=diode_n}
 C {lab_pin.sym} 400 3900 0 0 {name=l530 lab=diode_n}
 C {lab_pin.sym} 440 3930 0 1 {name=l531 lab=VSS}
 C {lab_pin.sym} 440 3900 0 1 {name=l532 lab=VSS}
-T {thirty-two units of ten emitters, N = 20} 480 3940 0 0 0.2 0.2 {}
+T {sixteen units of ten emitters, N = 20} 480 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 3900 0 0 {name=RGP w=2u l=30.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3870 0 1 {name=l533 lab=diode_b}
 C {lab_pin.sym} 840 3930 0 1 {name=l534 lab=diode_n}
@@ -436,10 +436,10 @@ T {19.5 kohm, Vbe/R cancels the slope of RGP} 1320 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 3900 0 0 {name=RGB w=2u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 3870 0 1 {name=l537 lab=diode_b}
 C {lab_pin.sym} 1680 3930 0 1 {name=l538 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RREF w=2u l=106.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 3900 0 0 {name=RREF w=2u l=104.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3870 0 1 {name=l539 lab=VREF}
 C {lab_pin.sym} 2100 3930 0 1 {name=l540 lab=VSS}
-T {13.8 kohm, sets VREF} 2160 3940 0 0 0.2 0.2 {}
+T {13.6 kohm, sets VREF} 2160 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=MNGP l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4130 0 1 {name=l541 lab=amp_d}
 C {lab_pin.sym} -20 4160 0 0 {name=l542 lab=diode_b}

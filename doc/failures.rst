@@ -580,7 +580,13 @@ put 2 to 4 mV between the diodes and 10 to 20 mV on VREF, so the two now
 run at the same density. One HBT pair gave VREF a sigma of 23 mV, because
 the kit's mismatch model gives every npn13G2 instance a 10 % area sigma
 whatever its emitter count, so each diode is an array of separate
-instances (5.1 mV over 30 samples at typ). A start-up that released on an
+instances (5.1 mV over 30 samples at typ with 16 and 32 of them). Each
+instance also adds its own thermal node, and the 48 instances made every
+run of the macro about 30 % slower (a 30-cycle psat run at typ took 25.5 s
+against 17.5 s with two), which took CI to 33.7 minutes of wall time and
+194 of CPU. The arrays are now four instances of two emitters and sixteen
+of ten, at twice the current density, with RREF trimmed from 13.8 to
+13.6 kohm for the 12 mV that the higher Vbe added. A start-up that released on an
 inverter threshold left some samples in a false state at 0.24 V, so the
 start-up now compares a replica of the mirror current with a current from
 the bias line. A large input pair on the slower diode node gave 40 degrees
