@@ -152,11 +152,12 @@ and the test or run that covers it.
      - serious
      - The rows simulate the project's own extraction
        (``layout/fold.tcl``): the fingers folded back into the schematic's
-       instances, with all 97 capacitors that Magic extracted. The wake
+       instances, with all 101 capacitors that Magic extracted. The wake
        runs end 100 cycles after EN + 300 ns.
      - The folded netlist's LVS match in ``signoff/pq_core.toml`` (it
-       holds all of Magic's 2.90 pF), ``tests/fold.test``, and the wall
-       and CPU time that ``.ci/run`` prints. A 120-cycle psat run at typ
+       holds all of Magic's 3.26 pF since the gate network was redrawn),
+       ``tests/fold.test``, and the wall and CPU time that ``.ci/run``
+       prints. A 120-cycle psat run at typ
        took 145 s of CPU on the folded netlist against 115 s on the
        schematic
    * - S2
@@ -235,10 +236,13 @@ and the test or run that covers it.
      - The driver's tap was 2(Vth,hv - Vth,lv), so with lv ff and hv ss
        it rose to 0.90 V and the driver's margin fell to -0.237 V.
      - serious
-     - A tap reference that rests on no difference of thresholds (section
-       on the driver's tap in the datasheet).
-     - The rows tap and stress_corners at every corner, stress_mismatch
-       over eight samples, and the skew bench's rows skew_tap,
+     - VREF comes from a bandgap in pq_bias (npn13G2 diodes, rppd ratios,
+       a PMOS mirror and a one-stage amplifier), and pq_vreg takes it
+       through a 26 ns filter so that the tap does not follow the
+       bandgap's start-up (failure notes 7.5 and 7.9).
+     - The rows tap, reference_stability and stress_corners at every
+       corner, stress_mismatch over eight samples, wake_driver through the
+       wake-up at every corner, and the skew bench's rows skew_tap,
        skew_stress, skew_psat and skew_pae at slow and fast
    * - T4
      - ``make wake TEMP=-40`` stopped at iverilog, and ``make model`` with
@@ -261,7 +265,9 @@ and the test or run that covers it.
      - With RFOUT at VSWR 3:1 at the fast corner the driver's |Vds|
        reached 1.656 V.
      - serious
-     - The driver's swing is bounded whatever the load.
+     - A PMOS clamp on each driver drain, its gate on the tap through a
+       5 ns filter, conducts into VSS from about 0.42 V above the tap, so
+       the drains stay bounded whatever the load (failure note 7.6).
      - The row vswr_stress: ``bench/vswr.sp`` at fast with the four loads
        (150 ohm, 30 + j40 ohm, 16.7 ohm and 30 - j40 ohm), 80 carrier
        cycles each
