@@ -657,3 +657,17 @@ copy of the slow diode's delay on the other diode and other start-up
 circuits left VREF's peak near 1.0 V. Shown by wake runs at the fast and
 slow corners on copies of the design, with the driver's drains and the tap
 saved.
+
+7.10 CI time
+------------
+
+With the bandgap, the skew bench and the VSWR bench, CI took 33.7 minutes
+of wall time and 194 of CPU, over its 30 and 170. Two causes were found.
+Every npn13G2 instance carries a thermal node, and 48 of them made each
+run of the macro about 30 % slower (note 7.5). The VSWR bench held four
+macros in one deck, which cost 9.1 minutes of CPU in one run of 9 minutes
+of wall time. The bandgap's diodes are now 20 instances, and the VSWR
+bench runs one macro a phase, four runs at once through the row's phase
+sweep (5.0 minutes of CPU, 1.5 of wall time). Shown by the CI runs on
+commits e3a90aa (33.7 and 193.7 minutes) and 54292c4 (28.3 and 166.8
+minutes, before the VSWR change), and ``signoff sim`` of vswr at fast.
