@@ -161,16 +161,17 @@ $(RUNS)/%.txt:
 
 # ---------------------------------------------------------------- tests
 
-# The core's configuration runs beside the macro's, because it is mostly
-# single-threaded tools that fit beside the macro's simulations; its log is
-# printed once the macro's run has finished.
+# The tests and the core's configuration run beside the macro's
+# configuration, because they are mostly single-threaded and fit beside its
+# simulations; their logs are printed once the macro's run has finished.
 test: build
-	tclsh tests/all.tcl
 	@mkdir -p build/logs; \
+	tclsh tests/all.tcl > build/logs/tests.log 2>&1 & tests=$$!; \
 	signoff run signoff/pq_core.toml > build/logs/pq_core.log 2>&1 & core=$$!; \
 	status=0; signoff run signoff/pewter_quad.toml || status=1; \
+	wait $$tests || status=1; \
 	wait $$core || status=1; \
-	cat build/logs/pq_core.log; \
+	cat build/logs/tests.log build/logs/pq_core.log; \
 	echo "---------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
