@@ -123,13 +123,16 @@ SPICE models in both views, because the kit has no inductor model.
 4 Results at the corners
 ========================
 
-The figures of this section come from the CI run on commit 61041df
-(2026-12-21, ``signoff run`` on each configuration in a clean clone, 24.5
-minutes of wall time and 124 minutes of CPU), in the view "extracted core"
-unless a row names another. Both configurations ended SIGNOFF PASS. The
-limits are the specification's rows, and a row that the specification sets
-at one corner only has no figure at the others. The rows of the sequencer
-and its flow are given in section 9, and the model's in section 10.
+The figures of this section come from the CI run on commit a4a262a
+(2026-12-21, ``signoff run`` on each configuration in a clean clone, 27.6
+minutes of wall time and 138.7 minutes of CPU), in the view "extracted core"
+unless a row names another. The core's configuration ended SIGNOFF PASS and
+the macro's SIGNOFF OPEN, because one planted fault is not caught (see
+below). Every row of both configurations is met but the stretch goal on
+PAE. The limits are the specification's rows, and a row that the
+specification sets at one corner only has no figure at the others. The
+rows of the sequencer and its flow are given in section 9, and the model's
+in section 10.
 
 The results of the macro's configuration are given in the following table.
 
@@ -146,49 +149,49 @@ The results of the macro's configuration are given in the following table.
      - View
    * - Psat at 2.44 GHz, full drive (dBm)
      - at least 12
-     - 15.41
-     - 13.21
-     - 15.02
-     - 16.88
+     - 14.88
+     - 13.39
+     - 14.77
+     - 16.04
      - extracted core
    * - PAE at Psat (%)
      - at least 20
-     - 31.1
-     - 24.4
-     - 31.2
-     - 35.2
+     - 28.7
+     - 26.0
+     - 31.6
+     - 30.1
      - extracted core
    * - Small-signal gain, lowest from 2.40 to 2.4835 GHz (dB)
      - at least 18
-     - 21.30
-     - 19.41
-     - 20.84
-     - 22.52
+     - 20.62
+     - 19.15
+     - 20.52
+     - 21.57
      - extracted core
    * - Supply current at Psat (mA)
      - at most 145 at typ
-     - 90.3
+     - 86.5
      -
      -
      -
      - extracted core
    * - Stress margin at Psat and through a power-down from Psat (V)
      - at least 0
-     - 0.106
-     - 0.126
-     - 0.093
-     - 0.039
+     - 0.172
+     - 0.174
+     - 0.148
+     - 0.109
      - extracted core
    * - Stretch: Psat at typ (dBm)
      - at least 14
-     - 15.41
+     - 14.88
      -
      -
      -
      - extracted core
-   * - Stretch: PAE at Psat at typ (%)
+   * - Stretch: PAE at Psat at typ (%), unmet
      - at least 30
-     - 31.1
+     - 28.7
      -
      -
      -
@@ -202,17 +205,17 @@ The results of the macro's configuration are given in the following table.
      - extracted core
    * - Edwards mu of the driver, common mode, 0.5 to 10 GHz
      - at least 1.05
-     - 1.065
-     - 1.064
-     - 1.064
-     - 1.067
+     - 1.071
+     - 1.070
+     - 1.070
+     - 1.073
      - extracted core
    * - Edwards mu of the output units, differential, 0.5 to 10 GHz
      - at least 1.05
-     - 1.103
-     - 1.113
-     - 1.117
-     - 1.095
+     - 1.108
+     - 1.124
+     - 1.126
+     - 1.093
      - extracted core
    * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
      - at least 1.05
@@ -223,65 +226,78 @@ The results of the macro's configuration are given in the following table.
      - extracted core
    * - Edwards mu of the output units, differential, 0.5 to 10 GHz
      - at least 1.05
-     - 1.154
-     - 1.154
-     - 1.154
+     - 1.153
+     - 1.153
+     - 1.153
      - 1.153
      - schematic core
    * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
      - at least 1.05
      - 1.136
      - 1.135
-     - 1.135
+     - 1.136
      - 1.137
      - schematic core
    * - Phase margin of the driver's feed regulator, idle and full-drive load (deg)
      - at least 45
-     - 81.1
-     - 86.1
-     - 86.0
-     - 76.7
+     - 81.3
+     - 87.9
+     - 86.6
+     - 76.0
      - extracted core
    * - EN edge to envelope within 0.5 dB of final (ns)
      - at most 300
-     - 132.1
-     - 134.6
-     - 134.2
-     - 130.5
+     - 195.6
+     - 224.3
+     - 207.9
+     - 161.6
      - extracted core, pq_seq in d_cosim
    * - Power-down supply current, 1.32 V and 85 C (uA)
      - at most 10 at fast
      -
      -
      -
-     - 5.91
+     - 6.84
      - extracted core, pq_seq as routed kit cells
    * - Pout after wake-up at typ (dBm)
      - at least 12
-     - 15.43
+     - 14.86
      -
      -
      -
      - extracted core, pq_seq in d_cosim
    * - Pout after wake-up (dBm)
      - at least 12
-     - 15.43
-     - 13.24
-     - 15.04
-     - 16.89
+     - 14.86
+     - 13.32
+     - 14.72
+     - 16.04
      - extracted core, pq_seq in d_cosim
 
-Two rows are judged over eight fixed-seed mismatch samples of the four unit
-amplifiers and the bias mirrors at typ. Psat lies between 15.32 and
-15.50 dBm against a limit of at least 12 dBm, and the project's own row on
-the stress margin over the same samples lies between 0.084 and 0.127 V
-against at least 0 V. The power-down figure includes the sequencer's idle
-current, 3.73 uA of the 5.91 uA, because the pdown testbench runs pq_seq as
-its routed netlist of the kit's standard cells with CLK running.
+Two rows are judged over eight fixed-seed mismatch samples of the unit
+amplifiers, the driver, the bias block and the bandgap at typ. Psat lies
+between 14.84 and 14.95 dBm against a limit of at least 12 dBm, and the
+project's own row on the stress margin over the same samples lies between
+0.162 and 0.180 V against at least 0.1 V. Over the same samples the
+driver's tap lies between 0.7459 and 0.7592 V. The power-down figure
+includes the sequencer's idle current, 3.73 uA of the 6.84 uA, because the
+pdown testbench runs pq_seq as its routed netlist of the kit's standard
+cells with CLK running.
 
-The project adds four rows of its own on stability in time. Each gives the
-ring 40 to 50 ns after a kick against its first 5 ns, with trapezoidal
-integration, and the worst of the four is given in the following table.
+The project adds rows of its own, set out in the following table. The kick
+rows give the ring 40 to 50 ns after a kick into an output gate or VDD
+against its first 5 ns, with trapezoidal integration, as the worst of
+four. The stress rows hold 0.1 V under each device's rating at every corner
+and over the mismatch samples. The driver's tap is held at 0.75 V by pq_vreg
+from the bandgap in pq_bias, and its distance from 0.75 V is taken at the
+regulator's operating point, idle and at full-drive load. The skew rows
+take the kit's lv and hv MOS libraries at opposite extremes (lv ff with hv
+ss, and lv ss with hv ff) at the slow and fast corners' supply, temperature
+and passives, each the worst of both skews. The VSWR row loads RFOUT with
+150 ohm, 30 + j40 ohm, 16.7 ohm and 30 - j40 ohm (VSWR 3:1 at 0, 90, 180
+and 270 degrees) at full drive for 80 carrier cycles at the fast corner,
+which drives hardest. The wake row takes the driver's largest drain-source
+voltage through the whole wake-up.
 
 .. list-table::
    :header-rows: 1
@@ -296,19 +312,95 @@ integration, and the worst of the four is given in the following table.
      - View
    * - Ring after a kick into an output gate or VDD, worst of four (dB)
      - at most -20
-     - -70.4
-     - -66.1
-     - -72.4
-     - -81.3
+     - -66.6
+     - -63.3
+     - -68.2
+     - -73.9
+     - extracted core
+   * - Stress margin at Psat, every corner (V)
+     - at least 0.1
+     - 0.172
+     - 0.174
+     - 0.148
+     - 0.109
+     - extracted core
+   * - H3 at RFOUT at Psat (dBc)
+     - at most -35
+     - -42.5
+     - -42.6
+     - -37.9
+     - -47.5
+     - extracted core
+   * - Driver's tap, distance from 0.75 V (V)
+     - at most 0.05
+     - 0.0014
+     - 0.0127
+     - 0.0066
+     - 0.0019
+     - extracted core
+   * - Phase margin of the bandgap's own loop (deg)
+     - at least 45
+     - 61.0
+     - 63.1
+     - 51.6
+     - 57.1
+     - extracted core
+   * - Driver's largest drain-source voltage through the wake-up (V)
+     - at most 1.4
+     - 1.317
+     - 1.280
+     - 1.327
+     - 1.309
+     - extracted core, pq_seq in d_cosim
+   * - lv/hv skews: largest distance of the tap from 0.75 V (V)
+     - at most 0.05
+     -
+     - 0.0128
+     -
+     - 0.0068
+     - extracted core
+   * - lv/hv skews: smallest stress margin at Psat (V)
+     - at least 0
+     -
+     - 0.118
+     -
+     - 0.093
+     - extracted core
+   * - lv/hv skews: lowest Psat (dBm)
+     - at least 12 at slow
+     -
+     - 13.27
+     -
+     -
+     - extracted core
+   * - lv/hv skews: lowest PAE at Psat (%)
+     - at least 20 at slow
+     -
+     - 24.0
+     -
+     -
+     - extracted core
+   * - VSWR 3:1 at four phases: smallest stress margin (V)
+     - at least 0 at fast
+     -
+     -
+     -
+     - 0.058
      - extracted core
 
+At the skews the driver's tap lies within 12.8 mV of 0.75 V, and into the
+four VSWR loads the smallest margins are 0.088, 0.095, 0.060 and 0.058 V at 0, 90, 180 and 270 degrees.
+
 The macro's configuration has three planted faults, each a patch applied
-to a copy, and all three were caught in the same run. With the output
-units' sources tied to VSS and their coils left out, the driver's
-differential mu fell to 1.041 at fast. With one unit's interstage secondary
-reversed, the model's Pout lay 7.09 to 7.44 dB from the transistors' at the
-four corners. With the driver and output-stage steps swapped in pq_seq, the
-sequencer's testbench counted 43 failures.
+to a copy. Two were caught in the same run. With one unit's interstage
+secondary reversed, the model's Pout lay 8.44 to 8.84 dB from the transistors'
+at the four corners. With the driver and output-stage steps swapped in
+pq_seq, the sequencer's testbench counted 43 failures. The third, the
+output units' sources tied to VSS with their coils left out, is not caught:
+without their coils the output units keep mu 1.091 (dm) and 1.137 (cm)
+at the fast corner, held by the combiner's damped tuning legs, and the
+driver 1.065, so no mu row falls under 1.05. It stays on the pending
+list, and the design is not made less stable to catch it.
 
 The output-stage core has a configuration of its own. Its drawn layout is
 269.8 um square, and its checks in the same CI run are given in the
@@ -349,17 +441,17 @@ in the following table.
      - View
    * - core_mu, lowest of both modes, 0.5 to 10 GHz
      - at least 1.05
-     - 1.103
-     - 1.113
-     - 1.117
-     - 1.095
+     - 1.108
+     - 1.124
+     - 1.126
+     - 1.093
      - extracted core
 
 5 Input-power sweep
 ===================
 
 The large-signal figures against input power come from ``make pout
-CORNER=typ`` and ``make pout CORNER=slow`` on commit 3bc9c81, in the view
+CORNER=typ`` and ``make pout CORNER=slow`` on commit a4a262a, in the view
 "extracted core". Each run is one transient of 910 carrier cycles at
 2.44 GHz, in which the available input power starts at -30 dBm for 60
 cycles and then rises by 1 dB every 25 cycles to +3 dBm. Each step is
@@ -376,35 +468,35 @@ figures are given in the following table.
      - typ
      - slow
    * - Small-signal gain at -30 dBm (dB)
-     - 21.67
-     - 19.71
+     - 21.05
+     - 19.59
    * - Output P1dB (dBm)
-     - 11.14
-     - 7.45
+     - 12.45
+     - 9.82
    * - Pout at 0 dBm, full drive (dBm)
-     - 15.37
-     - 13.18
+     - 14.84
+     - 13.34
    * - PAE at 0 dBm (%)
-     - 30.9
-     - 24.2
+     - 28.5
+     - 25.8
    * - Supply current at 0 dBm (mA)
-     - 90.2
-     - 75.6
+     - 86.2
+     - 73.9
    * - Psat, largest Pout of the sweep (dBm)
-     - 15.80
-     - 13.72
+     - 15.16
+     - 13.73
    * - Largest PAE of the sweep (%)
-     - 31.6
-     - 24.9
+     - 28.5
+     - 25.9
    * - Supply current at -30 dBm (mA)
-     - 30.5
-     - 27.7
+     - 30.4
+     - 27.8
 
 At full drive the sweep's Pout lies 0.04 dB below the psat bench's at typ
-and 0.03 dB below it at slow. The sweep measures each step after 15 cycles
+and 0.05 dB below it at slow. The sweep measures each step after 15 cycles
 at that power, where the psat bench lets the macro settle for 60 cycles.
 The output stage is biased in class AB, so its supply current rises with
-the drive, from 30.5 mA at -30 dBm to 95.0 mA at +3 dBm at typ.
+the drive, from 30.4 mA at -30 dBm to 91.1 mA at +3 dBm at typ.
 
 .. figure:: pout.png
    :width: 90 %
@@ -412,7 +504,7 @@ the drive, from 30.5 mA at -30 dBm to 95.0 mA at +3 dBm at typ.
    Pout and PAE (above) and supply current (below) against available input
    power at 2.44 GHz, at typ and slow, in the view "extracted core". Made
    by ``make pout CORNER=typ`` and ``make pout CORNER=slow`` on commit
-   3bc9c81. The plot is generated by ``make plots`` with
+   a4a262a. The plot is generated by ``make plots`` with
    doc/plots/pout.gp.
 
 6 Harmonics at Psat
@@ -420,11 +512,13 @@ the drive, from 30.5 mA at -30 dBm to 95.0 mA at +3 dBm at typ.
 
 The second and third harmonics at RFOUT set the off-chip harmonic filter.
 They were measured on the psat bench's waveform at full drive (0 dBm
-available), over its measured window of carrier cycles 60 to 80, by one run
-of ``signoff sim signoff/pewter_quad.toml psat --corner X --samples 0`` at
-each corner on commit 7516910, in the view "extracted core". Each level is
-the harmonic's amplitude against the fundamental's, and the power in dBm
-adds the run's Pout. The levels are given in the following table.
+available), over its measured window of carrier cycles 60 to 80, in the CI
+run on commit a4a262a, in the view "extracted core". Each level is the
+harmonic's amplitude against the fundamental's, and the power in dBm adds
+the run's Pout. A third-harmonic trap of 1.18 nH and 0.40 pF from RFOUT to
+VSS, tuned near 7.1 GHz, sits in pq_comb, and a row of the project's own
+holds H3 at -35 dBc or less at every corner. The levels are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -437,36 +531,40 @@ adds the run's Pout. The levels are given in the following table.
      - H2 (dBm)
      - H3 (dBm)
    * - typ
-     - 15.41
-     - -47.8
-     - -40.7
-     - -32.4
-     - -25.3
+     - 14.88
+     - -41.3
+     - -42.5
+     - -26.4
+     - -27.7
    * - slow
-     - 13.21
-     - -46.9
-     - -41.8
-     - -33.7
-     - -28.6
+     - 13.39
+     - -41.5
+     - -42.6
+     - -28.1
+     - -29.2
    * - cold
-     - 15.02
-     - -48.5
-     - -45.9
-     - -33.5
-     - -30.9
+     - 14.77
+     - -41.8
+     - -37.9
+     - -27.0
+     - -23.1
    * - fast
-     - 16.88
-     - -49.2
-     - -29.4
-     - -32.3
-     - -12.5
+     - 16.04
+     - -40.5
+     - -47.5
+     - -24.4
+     - -31.4
 
-At the fast corner the third harmonic is 11.4 dB higher against the carrier
-than at typ and reaches -12.5 dBm, so the filter's rejection at 7.32 GHz
-must be sized for that corner. Read over 10-cycle windows from cycle 40 on,
-the same run's waveform gives the third harmonic within 0.2 dB of this
-level, so it is a steady figure and not a remnant of the start. No row of
-the specification judges the harmonics.
+Both harmonics fall in restricted bands of the FCC rules (Title 47 CFR
+Part 15, Radio Frequency Devices, section 15.205): 4.88 GHz in 4.5 to
+5.15 GHz and 7.32 GHz in 7.25 to 7.75 GHz. There the radiated limit of
+section 15.209 is 500 uV/m at 3 m (54 dBuV/m, average), which is
+-41.2 dBm EIRP. With an antenna of 0 dBi the board's filter must
+therefore reject the second harmonic by at least 16.8 dB (at fast) and the
+third by at least 18.1 dB (at cold) at the macro's output, before any
+margin that the product sets for its antenna gain and the measurement.
+Such a filter can be a low-pass section or part of the antenna's matching
+network.
 
 7 Stability
 ===========
@@ -479,10 +577,11 @@ units' gates and the combiner with its loaded secondary at their drains
 stay connected, so each unit is loaded by its share of the combiner. With
 the sources tied to VSS, the degeneration coils of every stage are shorted
 at once. The figures come from ``make mu CORNER=X`` at each corner on
-commit e4d4141, in the view "extracted core". Each mu is the lowest from
+commit a4a262a, in the view "extracted core". Each mu is the lowest from
 0.5 to 10 GHz, with the frequency where it falls in parentheses, and MSG
-(\|S21\| / \|S12\|) is taken at 2.44 GHz. The four output units give the
-same figures to the fourth decimal at every corner, so they share one row.
+(\|S21\| / \|S12\|) is taken at 2.44 GHz. The output units give two sets of
+figures, one for UA1 and UA3 and one for UA2 and UA4, so each pair shares
+one row.
 The mu and MSG table is given below.
 
 .. list-table::
@@ -499,136 +598,192 @@ The mu and MSG table is given below.
    * - typ
      - driver
      - on coils
-     - 1.0653 (0.50)
-     - 1.0652 (3.39)
+     - 1.0654 (0.50)
+     - 1.0712 (2.95)
      - 16.94
-     - 10.51
+     - 10.12
    * - typ
      - driver
      - tied to VSS
-     - 0.9887 (2.09)
-     - 0.9156 (10.00)
+     - 0.9647 (2.11)
+     - 1.0424 (8.51)
      - 17.28
-     - 10.91
-   * - typ
-     - UA1 to UA4
-     - on coils
-     - 1.1031 (10.00)
-     - 1.1362 (0.85)
-     - 11.15
-     - 3.34
-   * - typ
-     - UA1 to UA4
-     - tied to VSS
-     - 1.0929 (10.00)
-     - 1.1363 (0.85)
-     - 10.88
-     - 3.60
-   * - slow
-     - driver
-     - on coils
-     - 1.0654 (0.50)
-     - 1.0641 (3.35)
-     - 16.60
      - 10.49
+   * - typ
+     - UA1 and UA3
+     - on coils
+     - 1.1078 (10.00)
+     - 1.1364 (0.87)
+     - 11.14
+     - 4.05
+   * - typ
+     - UA1 and UA3
+     - tied to VSS
+     - 1.1088 (10.00)
+     - 1.1365 (0.88)
+     - 10.86
+     - 4.30
+   * - typ
+     - UA2 and UA4
+     - on coils
+     - 1.1430 (10.00)
+     - 1.1364 (0.87)
+     - 11.14
+     - 4.08
+   * - typ
+     - UA2 and UA4
+     - tied to VSS
+     - 1.1205 (7.85)
+     - 1.1365 (0.88)
+     - 10.86
+     - 4.32
+   * - slow
+     - driver
+     - on coils
+     - 1.0655 (0.50)
+     - 1.0700 (2.85)
+     - 16.64
+     - 10.10
    * - slow
      - driver
      - tied to VSS
-     - 1.0655 (0.50)
-     - 0.9664 (10.00)
-     - 16.87
-     - 10.83
+     - 1.0324 (8.81)
+     - 1.0590 (3.98)
+     - 16.91
+     - 10.40
    * - slow
-     - UA1 to UA4
+     - UA1 and UA3
      - on coils
-     - 1.1129 (10.00)
-     - 1.1354 (0.80)
-     - 10.31
-     - 2.05
+     - 1.1237 (10.00)
+     - 1.1355 (0.82)
+     - 10.30
+     - 2.81
    * - slow
-     - UA1 to UA4
+     - UA1 and UA3
      - tied to VSS
-     - 1.1072 (10.00)
-     - 1.1355 (0.80)
-     - 9.98
-     - 2.23
+     - 1.1276 (10.00)
+     - 1.1356 (0.82)
+     - 9.97
+     - 2.96
+   * - slow
+     - UA2 and UA4
+     - on coils
+     - 1.1528 (10.00)
+     - 1.1355 (0.82)
+     - 10.30
+     - 2.84
+   * - slow
+     - UA2 and UA4
+     - tied to VSS
+     - 1.1494 (7.76)
+     - 1.1356 (0.82)
+     - 9.97
+     - 2.98
    * - cold
      - driver
      - on coils
      - 1.0654 (0.50)
-     - 1.0643 (3.35)
-     - 16.95
-     - 10.90
+     - 1.0704 (2.91)
+     - 16.98
+     - 10.51
    * - cold
      - driver
      - tied to VSS
-     - 1.0204 (1.99)
-     - 0.9411 (9.89)
-     - 17.26
-     - 11.30
+     - 0.9769 (2.09)
+     - 1.0529 (4.12)
+     - 17.30
+     - 10.87
    * - cold
-     - UA1 to UA4
+     - UA1 and UA3
      - on coils
-     - 1.1170 (10.00)
-     - 1.1358 (0.81)
+     - 1.1260 (10.00)
+     - 1.1360 (0.83)
      - 11.33
-     - 3.72
+     - 4.40
    * - cold
-     - UA1 to UA4
+     - UA1 and UA3
      - tied to VSS
-     - 1.1009 (10.00)
-     - 1.1359 (0.82)
-     - 11.08
-     - 4.01
+     - 1.1208 (10.00)
+     - 1.1361 (0.84)
+     - 11.07
+     - 4.67
+   * - cold
+     - UA2 and UA4
+     - on coils
+     - 1.1553 (0.50)
+     - 1.1360 (0.83)
+     - 11.33
+     - 4.42
+   * - cold
+     - UA2 and UA4
+     - tied to VSS
+     - 1.1341 (7.58)
+     - 1.1361 (0.84)
+     - 11.07
+     - 4.68
    * - fast
      - driver
      - on coils
-     - 1.0652 (0.50)
-     - 1.0673 (3.46)
-     - 17.14
-     - 10.37
+     - 1.0653 (0.50)
+     - 1.0735 (3.05)
+     - 17.12
+     - 9.99
    * - fast
      - driver
      - tied to VSS
-     - 0.7643 (2.14)
-     - 0.8702 (10.00)
-     - 17.53
-     - 10.83
+     - 0.7608 (2.14)
+     - 0.9856 (8.61)
+     - 17.51
+     - 10.41
    * - fast
-     - UA1 to UA4
+     - UA1 and UA3
      - on coils
-     - 1.0946 (10.00)
-     - 1.1371 (0.91)
+     - 1.0930 (10.00)
+     - 1.1375 (0.94)
      - 12.04
-     - 4.58
+     - 5.24
    * - fast
-     - UA1 to UA4
+     - UA1 and UA3
      - tied to VSS
-     - 1.0789 (10.00)
-     - 1.1372 (0.91)
-     - 11.86
-     - 4.97
+     - 1.0899 (8.41)
+     - 1.1377 (0.95)
+     - 11.85
+     - 5.64
+   * - fast
+     - UA2 and UA4
+     - on coils
+     - 1.1364 (10.00)
+     - 1.1375 (0.94)
+     - 12.04
+     - 5.27
+   * - fast
+     - UA2 and UA4
+     - tied to VSS
+     - 1.0945 (7.94)
+     - 1.1377 (0.95)
+     - 11.85
+     - 5.66
 
 Degeneration holds the driver stable. With its sources tied to VSS, the
-driver's common-mode mu falls to 0.870 at 10 GHz at fast, and its
-differential mu to 0.764 at 2.14 GHz, while with the coils both stay at
-1.064 or above. The coils cost the driver 0.27 to 0.39 dB of differential
+driver's common-mode mu falls to 0.986 at 8.61 GHz at fast, and its
+differential mu to 0.761 at 2.14 GHz, while with the coils both stay at
+1.065 or above. The coils cost the driver 0.27 to 0.39 dB of differential
 MSG at 2.44 GHz.
 
 The output units do not follow that trade. Their mu barely moves with the
-coils (differential 1.103 against 1.093 at typ, common mode unchanged),
-and the combiner's damping holds them above 1.05 even with their sources
-tied to VSS. Their differential MSG is higher with the coils than
-without, by 0.27 dB at typ, 0.33 dB at slow, 0.25 dB at cold and 0.18 dB
-at fast, which goes against the design's premise that degeneration gives
-up MSG. Only their common-mode MSG is lower with the coils, by 0.18 to
-0.39 dB.
+coils (differential 1.108 with them and 1.109 without at typ for UA1 and
+UA3, common mode unchanged), and the combiner's damping holds them at 1.090 or above even
+with their sources tied to VSS. Their differential MSG is higher with the
+coils than without, by 0.19 to 0.33 dB, which goes against the design's
+premise that degeneration gives up MSG. Only their common-mode MSG is
+lower with the coils, by 0.14 to 0.40 dB.
 
 The mu bench records mu to 30.2 GHz, although the specification's band
-ends at 10 GHz. Above 10 GHz, with every coil in place, every stage stays
-above 1 at every corner, but two fall below 1.05. The output units'
-differential mu dips to 1.046 near 17.8 GHz at fast (1.058 at typ), and
-the driver's differential mu falls to between 1.016 and 1.026 at 30.2 GHz.
+ends at 10 GHz. Above 10 GHz, with every coil in place, the lowest mu of
+any stage is 1.011 over the four corners. The output units' differential
+mu reaches its lowest there, 1.060 near 17.8 GHz at fast (1.074 at typ),
+and the driver's differential mu at 30.2 GHz lies between 1.011 and
+1.014.
 
 .. figure:: mu_fast.png
    :width: 95 %
@@ -636,10 +791,10 @@ the driver's differential mu falls to between 1.016 and 1.026 at 30.2 GHz.
    Edwards mu of each stage in place against frequency from 0.5 to
    30.2 GHz at fast, the corner that binds, in differential mode (above)
    and common mode (below), with the sources on their coils (left) and
-   tied to VSS (right), in the view "extracted core". The four output
-   units lie on one line. The dotted line marks 10 GHz, the end of the
+   tied to VSS (right), in the view "extracted core". UA1 and UA3 lie
+   on one line, and UA2 and UA4 on another. The dotted line marks 10 GHz, the end of the
    specification's band, and the dashed line mu = 1.05. Made by ``make mu
-   CORNER=fast`` on commit e4d4141. The plot is generated by ``make plots``
+   CORNER=fast`` on commit a4a262a. The plot is generated by ``make plots``
    with doc/plots/mu.gp.
 
 8 Wake-up and power-down
@@ -649,7 +804,7 @@ The macro wakes from power-down on a rising EN. pq_seq synchronises EN to
 CLK and steps bias, driver and output stage on one clock cycle apart, and
 asserts READY four cycles after the output stage. A falling EN steps the
 stages off in reverse order. The wake-up figures of the CI run on commit
-61041df are given in the following table, at full drive, with EN rising
+a4a262a are given in the following table, at full drive, with EN rising
 1 ns after a CLK edge (the longest wait of the synchroniser), in the view
 "extracted core" with pq_seq in d_cosim.
 
@@ -665,10 +820,10 @@ stages off in reverse order. The wake-up figures of the CI run on commit
      - fast
    * - EN edge to envelope within 0.5 dB of final (ns)
      - at most 300
-     - 132.1
-     - 134.6
-     - 134.2
-     - 130.5
+     - 195.6
+     - 224.3
+     - 207.9
+     - 161.6
    * - EN edge to READY (ns)
      -
      - 250.5
@@ -677,27 +832,40 @@ stages off in reverse order. The wake-up figures of the CI run on commit
      - 250.5
    * - Envelope at READY against final (dB)
      -
-     - 0.000
-     - 0.000
-     - 0.001
-     - 0.000
+     - -0.136
+     - -0.274
+     - -0.192
+     - -0.044
    * - Pout after wake-up (dBm)
      - at least 12
-     - 15.43
-     - 13.24
-     - 15.04
-     - 16.89
+     - 14.86
+     - 13.32
+     - 14.72
+     - 16.04
+   * - Driver's largest drain-source voltage (V)
+     - at most 1.4
+     - 1.317
+     - 1.280
+     - 1.327
+     - 1.309
+   * - Driver's tap, largest after DRV_EN (V)
+     -
+     - 0.777
+     - 0.750
+     - 0.766
+     - 0.787
 
-A burst started at READY therefore starts with a settled envelope at every
-corner. In power-down, with CLK running, the macro draws 5.91 uA at the
-fast corner, 1.32 V and 85 C, against a limit of 10 uA, in the same CI run.
-That figure includes the routed sequencer's 3.73 uA (section 9).
+The driver's tap follows the bandgap through a 26 ns filter in pq_vreg, so
+it rises without the bandgap's start-up overshoot, and a burst started at
+READY starts within 0.27 dB of its final envelope at every corner.
+In power-down, with CLK running, the macro draws 6.84 uA at the fast corner,
+1.32 V and 85 C, against a limit of 10 uA, in the same CI run. That figure
+includes the routed sequencer's 3.73 uA (section 9).
 
-The wake-up at typ was run again by ``make wake CORNER=typ`` on commit
-7516910, in the same view, and gave the same settling time of 132.1 ns.
-In that run BIAS_EN, DRV_EN and PA_EN cross half the supply 63.0, 94.3 and
-125.5 ns after the EN edge, and READY 250.5 ns after it. The plot below is
-made from that run.
+The plot below comes from ``make wake CORNER=typ`` on commit a4a262a, in
+the same view, which settled 195.6 ns after the EN edge. In that run
+BIAS_EN, DRV_EN and PA_EN cross half the supply 63.0, 94.3 and 125.5 ns
+after the EN edge, and READY 250.5 ns after it.
 
 .. figure:: wake.png
    :width: 90 %
@@ -706,7 +874,7 @@ made from that run.
    in d_cosim. Above, the amplitude of the fundamental at RFOUT, one value
    a carrier cycle. Below, EN, the three enables at pq_top and READY, each
    drawn at its own offset. Made by ``make wake CORNER=typ`` on commit
-   7516910. The plot is generated by ``make plots`` with doc/plots/wake.gp
+   a4a262a. The plot is generated by ``make plots`` with doc/plots/wake.gp
    from the table that bench/post_wake.tcl writes in the run folder.
 
 9 Sequencer
@@ -767,7 +935,7 @@ EN pulses shorter than a cycle, the clock stopped for 1 us and restarted,
 a reset burst with every stage on, five wake-ups in a row, and that the
 gated clock is quiet in power-down. Its reset test counts every output
 still unknown after RST_N has been pulsed. The figures of the CI run on
-commit 61041df are given in the following table, with those of the flow.
+commit a4a262a are given in the following table, with those of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -806,7 +974,7 @@ holds 50 cells besides fill, and is written as a SPICE netlist of the
 kit's standard cells by flow/cells_spice.tcl in the build. The pdown
 testbench runs that netlist on the macro's VDD with CLK running, so the
 power-down figure of section 4 includes the sequencer's idle current,
-3.73 uA of the 5.91 uA at the fast corner and 85 C.
+3.73 uA of the 6.84 uA at the fast corner and 85 C.
 
 10 Model
 ========
@@ -840,7 +1008,7 @@ constants. Each sweep takes 180 carrier cycles, so a corner costs 360
 cycles of transistor transient. The model bench (bench/model_bench.tcl)
 runs the block runs, fits, sweeps the model in Icarus at the chain's input
 powers, and compares the model's Pout with the chain's. The figures of the
-CI run on commit 61041df are given in the following table, in the view
+CI run on commit a4a262a are given in the following table, in the view
 "extracted core" for the transistors.
 
 .. list-table::
@@ -855,18 +1023,18 @@ CI run on commit 61041df are given in the following table, in the view
      - fast
    * - Largest difference of the model's Pout from the transistors' (dB)
      - at most 0.5
-     - 0.275
-     - 0.367
-     - 0.424
-     - 0.234
+     - 0.343
+     - 0.301
+     - 0.364
+     - 0.475
    * - Largest Pout of the chain sweep, at 0 dBm (dBm)
      -
-     - 15.36
-     - 13.16
-     - 14.97
-     - 16.84
+     - 14.83
+     - 13.33
+     - 14.72
+     - 16.00
 
-The chain's Psat spans more than 3.5 dB over the four corners while the
+The chain's Psat spans 2.7 dB over the four corners while the
 model stays within 0.5 dB at each, so the model follows its block runs and
 not fixed numbers. The fit's known-answer tests (tests/fit.test) recover a
 Rapp curve's parameters from synthetic data and show that a factor of 2 in
@@ -958,7 +1126,7 @@ sweep sees the cancelled unit, while the output-stage run, whose gates are
 all driven alike, does not, so the model no longer predicts the chain. On a
 patched copy at typ the chain's largest Pout fell to 9.81 dBm while the
 model gave 16.3 dBm, 7.35 dB apart (``signoff sim`` of the model bench),
-and the CI run caught it at every corner, with differences of 7.09 to 7.44
+and the CI run caught it at every corner, with differences of 8.44 to 8.84
 dB.
 
 11 Layout

@@ -29,52 +29,60 @@ order.
 ## Results
 
 The figures below come from `signoff run signoff/pewter_quad.toml` and
-`signoff run signoff/pq_core.toml` in the CI run of commit 61041df on
-2026-12-21 (`.ci/run` on a clean clone, 24.5 minutes of wall time and 124
-minutes of CPU), at the four corners named below the table. Both ended
-SIGNOFF PASS. The output-stage core is simulated from its drawn layout,
-extracted by Magic and folded back into the schematic's instances with
-every extracted capacitor (view "extracted core"), and every other analog
-block from its schematic in transistors. The rows marked schematic core run
-the core's schematic in place of its extraction.
+`signoff run signoff/pq_core.toml` in the CI run of commit a4a262a on
+2026-12-21 (`.ci/run` on a clean clone, 27.6 minutes of wall time and 138.7
+minutes of CPU), at the four corners named below the table. The core's
+configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, because one
+planted fault is not caught; only SIGNOFF PASS is signed off. The
+output-stage core is simulated from its drawn layout, extracted by Magic
+and folded back into the schematic's instances with every extracted
+capacitor (view "extracted core"), and every other analog block from its
+schematic in transistors. The rows marked schematic core run the core's
+schematic in place of its extraction.
 
 | Figure | Limit | typ | slow | cold | fast | View |
 |---|---|---|---|---|---|---|
-| Psat at 2.44 GHz (dBm) | at least 12 | 15.41 | 13.21 | 15.02 | 16.88 | extracted core |
-| PAE at Psat (%) | at least 20 | 31.1 | 24.4 | 31.2 | 35.2 | extracted core |
-| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 21.30 | 19.41 | 20.84 | 22.52 | extracted core |
-| Supply current at Psat (mA) | at most 145 at typ | 90.3 | | | | extracted core |
-| Stress margin, whole psat run (V) | at least 0 | 0.106 | 0.126 | 0.093 | 0.039 | extracted core |
+| Psat at 2.44 GHz (dBm) | at least 12 | 14.88 | 13.39 | 14.77 | 16.04 | extracted core |
+| PAE at Psat (%) | at least 20 | 28.7 | 26.0 | 31.6 | 30.1 | extracted core |
+| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 20.62 | 19.15 | 20.52 | 21.57 | extracted core |
+| Supply current at Psat (mA) | at most 145 at typ | 86.5 |  |  |  | extracted core |
+| Stress margin, whole psat run (V) | at least 0 | 0.172 | 0.174 | 0.148 | 0.109 | extracted core |
 | Edwards mu, driver, differential | at least 1.05 | 1.065 | 1.065 | 1.065 | 1.065 | extracted core |
-| Edwards mu, driver, common mode | at least 1.05 | 1.065 | 1.064 | 1.064 | 1.067 | extracted core |
-| Edwards mu, output units, differential | at least 1.05 | 1.103 | 1.113 | 1.117 | 1.095 | extracted core |
+| Edwards mu, driver, common mode | at least 1.05 | 1.071 | 1.070 | 1.070 | 1.073 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.108 | 1.124 | 1.126 | 1.093 | extracted core |
 | Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.136 | 1.137 | extracted core |
-| Edwards mu, output units, differential | at least 1.05 | 1.154 | 1.154 | 1.154 | 1.153 | schematic core |
-| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.135 | 1.137 | schematic core |
-| core_mu, output units in place, lowest mode | at least 1.05 | 1.103 | 1.113 | 1.117 | 1.095 | extracted core |
-| Regulator phase margin (deg) | at least 45 | 81.1 | 86.1 | 86.0 | 76.7 | schematic |
-| EN edge to envelope within 0.5 dB (ns) | at most 300 | 132.1 | 134.6 | 134.2 | 130.5 | extracted core, pq_seq in d_cosim |
-| Pout after wake-up (dBm) | at least 12 | 15.43 | 13.24 | 15.04 | 16.89 | extracted core, pq_seq in d_cosim |
-| Power-down current, 1.32 V and 85 C (uA) | at most 10 | | | | 5.91 | extracted core, pq_seq as routed kit cells |
-| Model's Pout against the transistors' (dB) | at most 0.5 | 0.275 | 0.367 | 0.424 | 0.234 | model against extracted core |
-| Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -70.4 | -66.1 | -72.4 | -81.3 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.153 | 1.153 | 1.153 | 1.153 | schematic core |
+| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.136 | 1.137 | schematic core |
+| core_mu, output units in place, lowest mode | at least 1.05 | 1.108 | 1.124 | 1.126 | 1.093 | extracted core |
+| Regulator phase margin (deg) | at least 45 | 81.3 | 87.9 | 86.6 | 76.0 | extracted core |
+| EN edge to envelope within 0.5 dB (ns) | at most 300 | 195.6 | 224.3 | 207.9 | 161.6 | extracted core, pq_seq in d_cosim |
+| Pout after wake-up (dBm) | at least 12 | 14.86 | 13.32 | 14.72 | 16.04 | extracted core, pq_seq in d_cosim |
+| Power-down current, 1.32 V and 85 C (uA) | at most 10 |  |  |  | 6.84 | extracted core, pq_seq as routed kit cells |
+| Model's Pout against the transistors' (dB) | at most 0.5 | 0.343 | 0.301 | 0.364 | 0.475 | model against extracted core |
+| Stress margin at Psat (V) | at least 0.1 (own row) | 0.172 | 0.174 | 0.148 | 0.109 | extracted core |
+| H3 at Psat (dBc) | at most -35 (own row) | -42.5 | -42.6 | -37.9 | -47.5 | extracted core |
+| Driver's tap, distance from 0.75 V (V) | at most 0.05 (own row) | 0.0014 | 0.0127 | 0.0066 | 0.0019 | extracted core |
+| lv/hv skews, smallest stress margin (V) | at least 0 (own row) |  | 0.118 |  | 0.093 | extracted core |
+| VSWR 3:1, four phases, smallest stress margin (V) | at least 0 (own row) |  |  |  | 0.058 | extracted core |
+| Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -66.6 | -63.3 | -68.2 | -73.9 | extracted core |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
 -40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
-15.32 and 15.50 dBm and the stress margin between 0.084 and 0.127 V. The
-stretch goal is met at typ (15.41 dBm at 31.1 %). The routed sequencer
-draws 3.73 uA of the power-down figure. Its self-checking testbench with
-the model around it counts 0 failures and 0 unknown outputs after reset,
-and its flow leaves 0 routing violations with 14.41 ns of setup slack and
-0.201 ns of hold slack at the slow and fast corners with a 5 % derate. The
-drawn core is 269.8 um square, with zero DRC errors and an LVS match for
-Magic's extraction and for the folded one. The four planted faults (sources
-tied to VSS, a reversed interstage secondary, swapped sequencer steps and a
-finger with no gate contact) are caught. doc/datasheet.rst holds the whole
-set of figures with its plots, and doc/crossings.rst the figures at the
-crossings of the corners. `signoff/pending` lists what is still open, and
-CI prints it after the sign-off.
+14.84 and 14.95 dBm and the stress margin between 0.162 and 0.180 V. At the
+lv/hv MOS skews of the slow and fast corners the tap stays within
+12.8 mV of 0.75 V. The stretch goal on Psat is met at typ, and the one on
+PAE is not (28.7 % against 30 %), because the driver's drain clamps
+conduct there. Three of the four planted faults are caught. With the output
+units' sources tied to VSS the mu rows still hold, and that fault is on the
+pending list. The sequencer's testbench with the model around it counts 0
+failures and 0 unknown outputs after reset. The drawn core is 269.8 um
+square, with zero DRC errors and an LVS match for Magic's extraction and
+for the folded one. On the kit's RF MOS model, outside CI, the gain at
+slow is 17.1 dB, under the 18 dB limit (doc/crossings.rst, section 4).
+doc/datasheet.rst holds the whole set of figures with its plots.
+`signoff/pending` lists what is still open, and CI prints it after the
+sign-off.
 
 ## Use
 
