@@ -9,6 +9,9 @@
 # again beside the original. Nothing here is judged; doc/crossings.rst
 # records the figures.
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
+package require pq::files
+
 proc fail {message} {
     puts stderr "rf_crossing.tcl: $message"
     exit 1
@@ -30,19 +33,6 @@ foreach path [list [file join $source run.sp] [file join $source cells.spice] $i
     }
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ---------------------------------------------------------------- copy
 
 file delete -force $target
@@ -52,12 +42,12 @@ foreach name {run.sp cells.spice post.log.cmd} {
         file copy [file join $source $name] [file join $target $name]
     }
 }
-spill [file join $target run.sp] [string map [list $source $target] [slurp [file join $target run.sp]]]
+::pq::files::write_text [file join $target run.sp] [string map [list $source $target] [::pq::files::read_text [file join $target run.sp]]]
 
 # Instances are one line each in the cells that signoff writes.
 set changed 0
 set lines {}
-foreach line [split [slurp [file join $target cells.spice]] "\n"] {
+foreach line [split [::pq::files::read_text [file join $target cells.spice]] "\n"] {
     if {[regexp {^[Xx]\S*\s.*\ssg13_(lv|hv)_(n|p)mos(\s|$)} $line]} {
         if {[regexp {\srfmode=} $line]} {
             fail "an instance already sets rfmode: $line"
@@ -70,7 +60,7 @@ foreach line [split [slurp [file join $target cells.spice]] "\n"] {
 if {$changed == 0} {
     fail "no MOS instance in [file join $source cells.spice]"
 }
-spill [file join $target cells.spice] [join $lines "\n"]
+::pq::files::write_text [file join $target cells.spice] [join $lines "\n"]
 puts "rf_crossing: rfmode=1 on $changed MOS instances in $target"
 
 # ---------------------------------------------------------------- run
@@ -81,14 +71,14 @@ cd $target
 if {[catch {exec ngspice -b [file join $target run.sp] > [file join $target run.log] 2>@1 } message]} {
     fail "ngspice failed in $target: $message"
 }
-set log [slurp [file join $target run.log]]
+set log [::pq::files::read_text [file join $target run.log]]
 
 # The stress measurement knows the ratings of the kit's quasi-static model
 # names only, so it refuses these runs; the other figures still print.
 set post ""
 set post_failed ""
 if {[file exists [file join $target post.log.cmd]]} {
-    if {![regexp {bash -e -o pipefail -c '([^']*)'} [slurp [file join $target post.log.cmd]] -> command]} {
+    if {![regexp {bash -e -o pipefail -c '([^']*)'} [::pq::files::read_text [file join $target post.log.cmd]] -> command]} {
         fail "unreadable post command in [file join $target post.log.cmd]"
     }
     set env(SIGNOFF_DIR) $target
@@ -97,7 +87,7 @@ if {[file exists [file join $target post.log.cmd]]} {
         set post_failed $post
         set post ""
     }
-    spill [file join $target post.log] "$post$post_failed"
+    ::pq::files::write_text [file join $target post.log] "$post$post_failed"
 }
 
 # ---------------------------------------------------------------- figures
