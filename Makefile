@@ -8,11 +8,16 @@ CORNER    ?= typ
 TEMP      ?=
 VDD       ?=
 PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 # iverilog takes TEMP as its temporary folder, so the user's conditions stay
 # out of every recipe's environment and reach signoff only as arguments.
 unexport CORNER TEMP VDD
+
+# xschem's rcfile, the flow script and signoff read the kit and the flow
+# from the environment.
+export PDK_ROOT FLOW_HOME
 
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS   := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
