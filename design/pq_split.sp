@@ -16,10 +16,13 @@
 * gates get the swing that Psat at the slow corner needs. The primary keeps
 * enough loss at 0.5 GHz for the driver's mu. Tuning is 0.055 pF across each
 * primary, and the windings' own capacitance and the driver's drain clamps in
-* pq_top supply the rest. The small-signal peak stays just below the band at
-* the typical corner. A higher interstage resonance costs Psat and PAE there:
-* without the clamps, 0.014 pF of tuning in place of 0.086 pF gave 14.95 dBm
-* and 28.7 % against 15.07 dBm and 30.4 %.
+* pq_top supply the rest. The small-signal peak sits below the band, at
+* 2.26 GHz at typ: the secondary resonates there with the output gates'
+* capacitance. A smaller ls raises it but lowers the step-up that the gates
+* need at full drive: ls 5.5n with lp 6.3n centres it and gives 12.47 dBm
+* at slow, with the driver past its rating at fast. Without the clamps,
+* 0.014 pF of tuning in place of 0.086 pF gave 14.95 dBm and 28.7 % at typ
+* against 15.07 dBm and 30.4 %.
 * Tap decoupling is 3.8 pF at each secondary.
 .subckt pq_split_unit DP DN VD GP GN VG VSS
 + lp=8n ls=7n kh=0.5 k1=0.65 k2=0.475 q=10 f0=2.44e9

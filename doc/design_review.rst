@@ -228,7 +228,10 @@ and the test or run that covers it.
      - Every winding carries its capacitance to substrate at both ends and
        every transformer its capacitance between windings, from outlines
        and the kit's layer capacitances, and the tuning capacitors hold
-       the rest (failure note 7.3).
+       the rest (failure note 7.3). The small-signal peak stays below the
+       band, at 2.26 GHz at typ, and is on the pending list: the trials
+       that centred it cost Psat at slow and the driver's rating (failure
+       note 7.11).
      - gain and mu at every corner, and ``tests/passivity.test`` with the
        capacitances in place and a planted indefinite transformer that
        carries them

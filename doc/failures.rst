@@ -671,3 +671,38 @@ bench runs one macro a phase, four runs at once through the row's phase
 sweep (5.0 minutes of CPU, 1.5 of wall time). Shown by the CI runs on
 commits e3a90aa (33.7 and 193.7 minutes) and 54292c4 (28.3 and 166.8
 minutes, before the VSWR change), and ``signoff sim`` of vswr at fast.
+
+7.11 Interstage peak below the band
+-----------------------------------
+
+The small-signal gain peaks at 2.26 GHz at typ (23.63 dB) and 2.29 GHz at
+slow, so it falls by 1.3 dB across the band: 21.96 to 20.62 dB at typ and
+20.49 to 19.15 dB at slow. The peak is the interstage secondary's
+resonance with the output gates' capacitance: taking every winding
+capacitance out moved it only to 2.30 GHz, and the input and output
+networks, the primary's tuning and the drain clamps moved it by 30 MHz or
+less. Raising it needs a smaller secondary, and that lowers the step-up
+that the output gates need at full drive. Five trials, each a change of
+pq_split's lp and ls:
+
+- ls 5 nH: peak 2.44 GHz, in-band gain 22.32 dB at typ; Psat at slow
+  11.77 dBm, the driver 0.064 V past its rating at fast.
+- lp 7 nH, ls 5.5 nH: peak 2.42 GHz; Psat at slow 12.49 dBm, the driver
+  0.048 V past its rating at fast and 0.031 V at typ.
+- lp 6.3 nH, ls 5.5 nH: peak 2.45 GHz, in-band gain 21.27 dB at typ; Psat
+  at slow 12.47 dBm, the driver 0.052 V past its rating at fast.
+- ls 6 nH: peak 2.35 GHz; Psat at slow 12.90 dBm, stress margin 0.055 V at
+  typ and fast.
+- ls 6.5 nH: peak 2.30 GHz; Psat at slow 13.22 dBm, stress margin 0.128 V
+  at typ and 0.115 V at fast, PAE at typ 28.4 %.
+
+None centres the peak and keeps the driver within its rating, so lp 8 nH
+and ls 7 nH stay, and the centring stays on the pending list. At full
+drive the driver's swing is bounded by its drain clamps, and the output
+gates' swing changes by 7 % from 2.30 to 2.60 GHz; Pout at full drive is
+within 0.05 dB of its largest from 2.40 to 2.48 GHz at typ (largest at
+2.44 GHz) and within 0.13 dB at slow (datasheet section 5). Shown by gain
+runs at typ and slow with the sweep widened to 2.1 to 2.8 GHz, and psat
+runs at typ, slow and fast, all by ``signoff sim`` on copies of commit
+9e7a543 with pq_split's parameters changed; the full-drive figures by psat
+runs at typ and slow on the same commit with the carrier moved.
