@@ -1112,13 +1112,14 @@ The chain's Psat spans 2.7 dB over the four corners while the
 model stays within 0.5 dB at each, so the model follows its block runs and
 not fixed numbers. The fit's known-answer tests (tests/fit.test) recover a
 Rapp curve's parameters from synthetic data and show that a factor of 2 in
-the gain data moves the fitted gain by 6.02 dB. The largest differences lie
-at the lowest input powers, where the model reads high. The class-AB output
+the gain data moves the fitted gain by 6.02 dB. The model reads high at every
+input power, by 0.13 to 0.34 dB, most at -4 dBm, where the class-AB output
 stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
-cannot follow, and the fitted smoothness of the output stage sits at its
-bound of 20, so the model's output stage is close to a hard limiter. The
-sweep at typ from ``make model CORNER=typ`` on commit 61041df is given in
-the following table, in the view "extracted core".
+cannot follow. The fitted smoothness of the output stage is 6.0, so the
+model's output stage is close to a hard limiter. The sweep at typ from
+``make model-params`` on commit 9e7a543 (the same design as this
+datasheet's CI run) is given in the following table, in the view
+"extracted core".
 
 .. list-table::
    :header-rows: 1
@@ -1132,64 +1133,64 @@ the following table, in the view "extracted core".
      - Supply (mA)
      - Supply, model (mA)
    * - -20
-     - 0.252
-     - 0.253
-     - 1.57
-     - 1.84
-     - 34.1
-     - 36.9
+     - 0.231
+     - 0.234
+     - 1.01
+     - 1.27
+     - 33.5
+     - 35.5
    * - -12
-     - 0.597
-     - 0.594
-     - 8.99
-     - 9.26
-     - 50.5
-     - 51.2
+     - 0.583
+     - 0.574
+     - 8.77
+     - 9.05
+     - 49.1
+     - 49.2
    * - -8
-     - 0.842
-     - 0.838
-     - 12.25
-     - 12.25
-     - 66.0
-     - 65.0
+     - 0.844
+     - 0.843
+     - 12.14
+     - 12.37
+     - 64.3
+     - 65.1
    * - -6
-     - 0.957
-     - 0.958
-     - 13.48
-     - 13.41
-     - 74.1
-     - 72.8
+     - 0.969
+     - 0.977
+     - 13.31
+     - 13.60
+     - 71.8
+     - 74.2
    * - -4
-     - 1.057
-     - 1.062
-     - 14.34
-     - 14.31
-     - 80.8
-     - 80.2
+     - 1.071
+     - 1.086
+     - 14.04
+     - 14.38
+     - 77.8
+     - 81.4
    * - -2
-     - 1.140
-     - 1.145
-     - 14.93
-     - 14.96
-     - 86.0
-     - 86.5
+     - 1.155
+     - 1.161
+     - 14.51
+     - 14.78
+     - 82.3
+     - 85.5
    * - -1
-     - 1.178
-     - 1.178
-     - 15.17
-     - 15.20
-     - 88.2
-     - 89.0
+     - 1.190
+     - 1.187
+     - 14.69
+     - 14.89
+     - 84.4
+     - 86.6
    * - 0
-     - 1.211
+     - 1.222
      - 1.206
-     - 15.36
-     - 15.38
-     - 90.2
-     - 91.0
+     - 14.83
+     - 14.96
+     - 86.2
+     - 87.4
 
-The fitted time constants at typ are 19.0 ns for the bias, 10.1 ns for the
-driver's feed and 3.3 ns for the output stage, with delays of 0, 1.4 and
+The fitted time constants at typ are 19.4 ns for the bias, 10.4 ns for the
+driver's feed and 3.7 ns for the output stage, with delays of 0.7, 1.4 and
 0.8 ns. ``make model CORNER=X`` runs the model bench at one corner and
 prints the fitted parameters and both figures. The typical corner's
 parameters are kept in model/pq_model_typ.params for the sequencer's
