@@ -166,17 +166,22 @@ $(RUNS)/%.txt:
 
 # ---------------------------------------------------------------- tests
 
-# The tests and the core's configuration run beside the macro's
+# The tests and every other configuration run beside the macro's
 # configuration, because they are mostly single-threaded and fit beside its
 # simulations; their logs are printed once the macro's run has finished.
 test: build
 	@mkdir -p build/logs; \
-	tclsh tests/all.tcl > build/logs/tests.log 2>&1 & tests=$$!; \
-	signoff run signoff/pq_core.toml > build/logs/pq_core.log 2>&1 & core=$$!; \
+	tclsh tests/all.tcl > build/logs/tests.log 2>&1 & pids=$$!; \
+	logs=build/logs/tests.log; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/pewter_quad.toml) continue;; esac; \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	  logs="$$logs $$log"; \
+	done; \
 	status=0; signoff run signoff/pewter_quad.toml || status=1; \
-	wait $$tests || status=1; \
-	wait $$core || status=1; \
-	cat build/logs/tests.log build/logs/pq_core.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $$logs; \
 	echo "---------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

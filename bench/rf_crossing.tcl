@@ -9,7 +9,8 @@
 # again beside the original. Nothing here is judged; doc/crossings.rst
 # records the figures.
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tools]
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tools]
 package require pq::files
 
 proc fail {message} {
@@ -23,7 +24,6 @@ if {[llength $argv] != 3} {
 }
 lassign $argv run bench corner
 set run    [file normalize $run]
-set root   [file dirname [file dirname [file normalize [info script]]]]
 set source [file join $run spec $bench $corner]
 set target "${source}_rfmode1"
 set init   [file join $run spice .spiceinit]
