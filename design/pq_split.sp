@@ -20,7 +20,8 @@
 * 2.26 GHz at typ: the secondary resonates there with the output gates'
 * capacitance. A smaller ls raises it but lowers the step-up that the gates
 * need at full drive: ls 5.5n with lp 6.3n centres it and gives 12.47 dBm
-* at slow, with the driver past its rating at fast. Without the clamps,
+* at slow, with the driver past its rating at fast (psat runs on the
+* extracted core, failure note 7.11). Without the clamps,
 * 0.014 pF of tuning in place of 0.086 pF gave 14.95 dBm and 28.7 % at typ
 * against 15.07 dBm and 30.4 %.
 * Tap decoupling is 3.8 pF at each secondary.

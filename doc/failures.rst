@@ -705,4 +705,5 @@ within 0.05 dB of its largest from 2.40 to 2.48 GHz at typ (largest at
 runs at typ and slow with the sweep widened to 2.1 to 2.8 GHz, and psat
 runs at typ, slow and fast, all by ``signoff sim`` on copies of commit
 9e7a543 with pq_split's parameters changed; the full-drive figures by psat
-runs at typ and slow on the same commit with the carrier moved.
+runs at typ and slow on the same commit with the carrier moved. Every
+figure here is in the view "extracted core".
