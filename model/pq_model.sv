@@ -9,6 +9,7 @@ module pq_model (
     input  logic drv_en,
     input  logic pa_en,
     input  logic fast,
+    input  logic half_en,        // half-power mode, held while bias_en is high
     input  real  vdd,            // supply, V
     input  real  in_amplitude,   // peak differential EMF of the 100-ohm input source, V
     output real  out_amplitude,  // peak voltage at RFOUT into 50 ohm, V

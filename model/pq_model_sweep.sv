@@ -10,6 +10,7 @@ module pq_model_sweep;
     logic drv_en  = 1'b0;
     logic pa_en   = 1'b0;
     logic fast    = 1'b0;
+    logic half_en = 1'b0;
     real  vdd;
     real  in_amplitude = 0.0;
     real  out_amplitude;
