@@ -15,15 +15,30 @@ proc fail {message} {
 }
 
 ::pq::files::require_env model_bench.tcl {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD}
-puts "model at $env(SIGNOFF_CORNER): $env(SIGNOFF_VDD) V"
+
+# SIGNOFF_HALF comes from the half of a row or of --at, and unset is the
+# full-power mode.
+set half 0
+if {[info exists env(SIGNOFF_HALF)]} {
+    set given $env(SIGNOFF_HALF)
+    if {![string is double -strict $given] || ($given != 0 && $given != 1)} {
+        fail "SIGNOFF_HALF is '$given' where 0 or 1 is needed"
+    }
+    set half [expr {$given == 1}]
+}
+set mode [expr {$half ? "half-power" : "full-power"}]
+puts "model at $env(SIGNOFF_CORNER): $env(SIGNOFF_VDD) V, $mode mode"
 
 # ---------------------------------------------------------------- decks
 
 # A deck from a bench file: its title line, the header and netlist that
-# signoff supplies, then the rest with $ROOT set.
+# signoff supplies, then the rest with $ROOT and the mode set.
 proc assemble {bench} {
-    global root env
-    set body [lassign [split [::pq::files::read_text [file join $root $bench]] "\n"] title]
+    global root env half
+    if {[catch {::pq::fit::set_mode [::pq::files::read_text [file join $root $bench]] $half} text]} {
+        fail "$bench: $text"
+    }
+    set body [lassign [split $text "\n"] title]
     set deck [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach line $body {
         lappend deck [string map [list {$ROOT} $root] $line]
@@ -119,19 +134,21 @@ puts [format "block runs %.1f s of CPU" $cpu_total]
 
 set corner $env(SIGNOFF_CORNER)
 if {[catch {
-    set chain [::pq::fit::read_chain [file join $env(SIGNOFF_DIR) chain model_chain.log]]
+    set units [expr {$half ? {1 3} : {1 2 3 4}}]
+    set chain [::pq::fit::read_chain [file join $env(SIGNOFF_DIR) chain model_chain.log] $units]
     set stage [::pq::fit::read_stage [file join $env(SIGNOFF_DIR) stage model_stage.log]]
     set steps [::pq::fit::read_steps [file join $env(SIGNOFF_DIR) steps model_steps.raw]]
-    set parameters [::pq::fit::fit $chain $stage $steps $env(SIGNOFF_VDD)]
+    set fitted [::pq::fit::fit $chain $stage $steps $env(SIGNOFF_VDD)]
 } message]} {
     fail "fit: $message"
 }
+set parameters [expr {$half ? [::pq::fit::half_parameters $fitted] : $fitted}]
 set params [file join $env(SIGNOFF_DIR) pq_model.params]
 ::pq::fit::write_parameters $params $parameters \
-    "# pq_model parameters at $corner, fitted by model/fit.tcl in the model bench"
+    "# pq_model parameters at $corner in the $mode mode, fitted by model/fit.tcl in the model bench"
 puts "parameters in $params"
 dict for {name value} $parameters {
-    puts [format "  %-12s %s" $name $value]
+    puts [format "  %-16s %s" $name $value]
 }
 
 # ---------------------------------------------------------------- model sweep
@@ -147,8 +164,11 @@ foreach step $chain {
 if {[catch {
     exec iverilog -g2012 -o [file join $folder sweep] \
         [file join $root model/pq_model.sv] [file join $root model/pq_model_sweep.sv] 2>@1
-    set output [exec vvp -n [file join $folder sweep] +pq_model_params=$params \
-        +pq_sweep_inputs=[file join $folder inputs.txt] 2>@1]
+    set arguments [list +pq_model_params=$params +pq_sweep_inputs=[file join $folder inputs.txt]]
+    if {$half} {
+        lappend arguments +pq_half
+    }
+    set output [exec vvp -n [file join $folder sweep] {*}$arguments 2>@1]
 } message]} {
     fail "model sweep: $message"
 }
@@ -176,7 +196,7 @@ foreach step $chain point $model {
     set error_db [expr {max($error_db, abs($error))}]
     set psat_dbm [expr {max($psat_dbm, $pout)}]
     set model_gate [::pq::fit::rapp [dict get $step in_amplitude] \
-        [dict get $parameters drv_gain] [dict get $parameters drv_sat] [dict get $parameters drv_smooth]]
+        [dict get $fitted drv_gain] [dict get $fitted drv_sat] [dict get $fitted drv_smooth]]
     puts [format "%9.2f %8.4f %8.4f %7.4f %8.4f %9.3f %10.3f %9.3f %8.2f %9.2f" \
         [dict get $step pin_dbm] [dict get $step gate_amplitude] $model_gate \
         [dict get $step out_amplitude] $model_out $pout $model_pout $error \

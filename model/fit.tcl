@@ -12,6 +12,13 @@ namespace eval ::pq::fit {
     variable steps_per_sweep 8
     variable load_ohm        50.0
     variable norm            8.0
+
+    # Parameters that the half-power mode has of its own, under a half_
+    # prefix; the supply, power-down current and settling are shared.
+    variable moded {
+        drv_gain drv_sat drv_smooth out_gain out_sat out_smooth
+        idd_bias idd_drv idd_pa idd_c1 idd_c2
+    }
 }
 
 # ---------------------------------------------------------------- curves
@@ -344,12 +351,19 @@ proc ::pq::fit::read_lines {path tag fields} {
 }
 
 # Chain sweep: Pin, RFOUT and the four units' gate amplitudes, supply
-# current. The driver's gate amplitude is the mean over the four units.
-proc ::pq::fit::read_chain {path} {
+# current. The driver's gate amplitude is the mean over the units that are
+# on, which in the half-power mode are units 1 and 3.
+proc ::pq::fit::read_chain {path {units {1 2 3 4}}} {
+    if {![llength $units] || [llength [lsearch -all -not -regexp $units {^[1-4]$}]]} {
+        error "units '$units' are not among 1 to 4"
+    }
     set rows [read_lines $path chain_step {pin_dbm out_amplitude g1 g2 g3 g4 idd}]
     lmap row $rows {
-        set mean [expr {([dict get $row g1] + [dict get $row g2] + [dict get $row g3] + [dict get $row g4]) / 4.0}]
-        dict set row gate_amplitude $mean
+        set sum 0.0
+        foreach unit $units {
+            set sum [expr {$sum + [dict get $row g$unit]}]
+        }
+        dict set row gate_amplitude [expr {$sum / [llength $units]}]
         dict set row in_amplitude [input_amplitude [dict get $row pin_dbm]]
         set row
     }
@@ -470,11 +484,40 @@ proc ::pq::fit::fit {chain stage steps vdd} {
     return $parameters
 }
 
+# The half-power mode's own parameters from a fit of its block runs, under
+# their half_ prefix, with the shared ones as they are.
+proc ::pq::fit::half_parameters {parameters} {
+    variable moded
+    set result [dict create]
+    dict for {name value} $parameters {
+        if {$name in $moded} {
+            set name half_$name
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# A block deck's text with its mode parameter set. A deck without exactly
+# one '.param half' line cannot be run in a chosen mode, so it stops.
+proc ::pq::fit::set_mode {text half} {
+    if {$half ni {0 1}} {
+        error "half is '$half' where 0 or 1 is needed"
+    }
+    set lines [split $text "\n"]
+    set found [lsearch -all -regexp $lines {^\s*\.param\s+half\s*=}]
+    if {[llength $found] != 1} {
+        error "the deck has [llength $found] '.param half' lines where one is needed"
+    }
+    lset lines [lindex $found 0] ".param half = $half"
+    join $lines "\n"
+}
+
 proc ::pq::fit::write_parameters {path parameters first_line} {
     set channel [open $path w]
     puts $channel $first_line
     dict for {name value} $parameters {
-        puts $channel [format "%-12s %.9g" $name $value]
+        puts $channel [format "%-16s %.9g" $name $value]
     }
     close $channel
 }

@@ -22,25 +22,36 @@ module pq_model (
 
     // ---------------------------------------------------------------- parameters
 
-    localparam int COUNT = 19;
+    // The supply, power-down current and settling are shared by both modes.
+    // Each mode has its own stages and currents, the half-power mode's under
+    // a half_ prefix. A file may hold either mode's set or both, and running
+    // a mode whose set is missing stops the simulation.
+    localparam int SHARED = 8;
+    localparam int MODED  = 11;
+    localparam int COUNT  = SHARED + 2 * MODED;
 
-    // Names of the parameter file, in the order of the values below.
+    // names in the parameter file, in the order of values
     string NAMES [COUNT] = '{
-        "vdd_fit",
-        "drv_gain",   "drv_sat",    "drv_smooth",
-        "out_gain",   "out_sat",    "out_smooth",
-        "idd_off",    "idd_bias",   "idd_drv",    "idd_pa",     "idd_c1",  "idd_c2",
-        "bias_delay", "bias_tau",   "drv_delay",  "drv_tau",    "pa_delay", "pa_tau"
+        "vdd_fit",    "idd_off",
+        "bias_delay", "bias_tau",   "drv_delay",  "drv_tau",    "pa_delay", "pa_tau",
+        "drv_gain",        "drv_sat",      "drv_smooth",
+        "out_gain",        "out_sat",      "out_smooth",
+        "idd_bias",        "idd_drv",      "idd_pa",       "idd_c1",      "idd_c2",
+        "half_drv_gain",   "half_drv_sat", "half_drv_smooth",
+        "half_out_gain",   "half_out_sat", "half_out_smooth",
+        "half_idd_bias",   "half_idd_drv", "half_idd_pa",  "half_idd_c1", "half_idd_c2"
     };
     real values [COUNT];
     bit  [COUNT-1:0] found;
     bit  loaded = 1'b0;
+    bit  mode_loaded [2];
+    string path;
 
-    real vdd_fit;
-    real drv_gain, drv_sat, drv_smooth;
-    real out_gain, out_sat, out_smooth;
-    real idd_off, idd_bias, idd_drv, idd_pa, idd_c1, idd_c2;
+    real vdd_fit, idd_off;
     real bias_delay, bias_tau, drv_delay, drv_tau, pa_delay, pa_tau;
+    real drv_gain [2], drv_sat [2], drv_smooth [2];
+    real out_gain [2], out_sat [2], out_smooth [2];
+    real idd_bias [2], idd_drv [2], idd_pa [2], idd_c1 [2], idd_c2 [2];
 
     task automatic take(input string name, input real value);
         int index;
@@ -54,7 +65,6 @@ module pq_model (
     endtask
 
     initial begin : read_parameters
-        string  path;
         string  line;
         string  name;
         string  extra;
@@ -62,6 +72,8 @@ module pq_model (
         integer file;
         integer count;
         integer cut;
+        int     first;
+        int     present;
 
         found = '0;
         if (!$value$plusargs("pq_model_params=%s", path))
@@ -88,28 +100,44 @@ module pq_model (
             take(name, value);
         end
         $fclose(file);
-        for (int i = 0; i < COUNT; i++)
+
+        // every shared name, and each mode's set whole or not at all
+        for (int i = 0; i < SHARED; i++)
             if (!found[i]) $fatal(1, "pq_model: %s has no %s", path, NAMES[i]);
+        for (int mode = 1; mode >= 0; mode--) begin
+            first   = SHARED + mode * MODED;
+            present = 0;
+            for (int i = first; i < first + MODED; i++)
+                present += found[i];
+            mode_loaded[mode] = present == MODED;
+            if (present > 0 || (mode == 0 && !mode_loaded[1]))
+                for (int i = first; i < first + MODED; i++)
+                    if (!found[i]) $fatal(1, "pq_model: %s has no %s", path, NAMES[i]);
+        end
+
         vdd_fit    = values[0];
-        drv_gain   = values[1];
-        drv_sat    = values[2];
-        drv_smooth = values[3];
-        out_gain   = values[4];
-        out_sat    = values[5];
-        out_smooth = values[6];
-        idd_off    = values[7];
-        idd_bias   = values[8];
-        idd_drv    = values[9];
-        idd_pa     = values[10];
-        idd_c1     = values[11];
-        idd_c2     = values[12];
-        bias_delay = values[13];
-        bias_tau   = values[14];
-        drv_delay  = values[15];
-        drv_tau    = values[16];
-        pa_delay   = values[17];
-        pa_tau     = values[18];
-        loaded     = 1'b1;
+        idd_off    = values[1];
+        bias_delay = values[2];
+        bias_tau   = values[3];
+        drv_delay  = values[4];
+        drv_tau    = values[5];
+        pa_delay   = values[6];
+        pa_tau     = values[7];
+        for (int mode = 0; mode < 2; mode++) begin
+            first            = SHARED + mode * MODED;
+            drv_gain[mode]   = values[first];
+            drv_sat[mode]    = values[first + 1];
+            drv_smooth[mode] = values[first + 2];
+            out_gain[mode]   = values[first + 3];
+            out_sat[mode]    = values[first + 4];
+            out_smooth[mode] = values[first + 5];
+            idd_bias[mode]   = values[first + 6];
+            idd_drv[mode]    = values[first + 7];
+            idd_pa[mode]     = values[first + 8];
+            idd_c1[mode]     = values[first + 9];
+            idd_c2[mode]     = values[first + 10];
+        end
+        loaded = 1'b1;
     end
 
     // ---------------------------------------------------------------- equations
@@ -144,17 +172,23 @@ module pq_model (
     // The driver's feed is regulated, so vdd enters only the output stage:
     // its saturation amplitude is scaled by vdd over the fit's vdd. fast is
     // not used. The fit's enable steps pulse FAST as pq_seq does, so the
-    // delays and time constants already hold its effect.
+    // delays and time constants already hold its effect. half_en selects
+    // the parameter set; an unconnected half_en is the full-power mode.
     task automatic evaluate;
+        int mode;
+        mode = half_en === 1'b1;
+        if (!mode_loaded[mode])
+            $fatal(1, "pq_model: %s has no %s-power parameters", path, mode ? "half" : "full");
         bias_share     = settle(bias_en, bias_on, bias_delay, bias_tau);
         drv_share      = settle(drv_en, drv_on, drv_delay, drv_tau);
         pa_share       = settle(pa_en, pa_on, pa_delay, pa_tau);
-        gate_amplitude = bias_share * drv_share * rapp(in_amplitude, drv_gain, drv_sat, drv_smooth);
-        out_amplitude  = pa_share * rapp(gate_amplitude, out_gain, out_sat * vdd / vdd_fit,
-                                         out_smooth);
-        idd            = idd_off + bias_share * idd_bias + drv_share * idd_drv
-                       + pa_share * (idd_pa + idd_c1 * out_amplitude
-                                     + idd_c2 * out_amplitude * out_amplitude);
+        gate_amplitude = bias_share * drv_share
+                       * rapp(in_amplitude, drv_gain[mode], drv_sat[mode], drv_smooth[mode]);
+        out_amplitude  = pa_share * rapp(gate_amplitude, out_gain[mode],
+                                         out_sat[mode] * vdd / vdd_fit, out_smooth[mode]);
+        idd            = idd_off + bias_share * idd_bias[mode] + drv_share * idd_drv[mode]
+                       + pa_share * (idd_pa[mode] + idd_c1[mode] * out_amplitude
+                                     + idd_c2[mode] * out_amplitude * out_amplitude);
     endtask
 
     initial begin
@@ -165,7 +199,7 @@ module pq_model (
         pa_on         = 0.0;
     end
 
-    always @(bias_en or drv_en or pa_en or fast or vdd or in_amplitude) begin
+    always @(bias_en or drv_en or pa_en or fast or half_en or vdd or in_amplitude) begin
         #0 if (loaded) evaluate;
     end
 

@@ -31,6 +31,8 @@ module pq_model_sweep;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "pq_model_sweep: cannot open %s", path);
+        // +pq_half sets the mode before bias_en rises, as pq_seq does
+        half_en = $test$plusargs("pq_half");
         #1;
         vdd = model.vdd_fit;
         bias_en = 1'b1;

@@ -117,6 +117,19 @@ test fit-chain-garbled {a garbled chain run fails} -body {
     ::pq::fit::read_chain [file join $scratch garbled.log]
 } -returnCodes error -match glob -result {*not a finite number}
 
+test fit-chain-half-units {the half-power mode's gate amplitude is units 1 and 3 alone} -body {
+    write_file [file join $scratch units.log] [join [lmap k {0 1 2 3 4 5 6 7} {
+        format "chain_step %d -20.0 1.0 0.6 0.1 0.4 0.3 0.05" $k
+    }] \n]\n
+    set four [::pq::fit::read_chain [file join $scratch units.log]]
+    set two [::pq::fit::read_chain [file join $scratch units.log] {1 3}]
+    lmap rows [list $four $two] {format %.4f [dict get [lindex $rows 0] gate_amplitude]}
+} -result {0.3500 0.5000}
+
+test fit-chain-bad-units {a unit outside 1 to 4 stops the read} -body {
+    ::pq::fit::read_chain [file join $scratch units.log] {1 5}
+} -returnCodes error -match glob -result {*not among 1 to 4}
+
 test fit-stage-missing {a missing stage run fails} -body {
     ::pq::fit::read_stage [file join $scratch none.log]
 } -returnCodes error -match glob -result {*no such log}
@@ -124,6 +137,29 @@ test fit-stage-missing {a missing stage run fails} -body {
 test fit-steps-missing {a missing enable-step run fails} -body {
     ::pq::fit::read_steps [file join $scratch none.raw]
 } -returnCodes error -match glob -result {*no such raw file}
+
+# ---------------------------------------------------------------- modes
+
+test fit-half-names {the half-power fit names its own set and keeps the shared one} -body {
+    set named [::pq::fit::half_parameters [dict create vdd_fit 1.2 out_gain 4.0 idd_c2 0.01 pa_tau 6.0]]
+    dict keys $named
+} -result {vdd_fit half_out_gain half_idd_c2 pa_tau}
+
+test fit-set-mode {a deck's mode line is set, the rest left alone} -body {
+    ::pq::fit::set_mode "title\n.param f0 = 2.44e9\n.param half = 0\nVhalf half_s 0 {half * vdd}" 1
+} -result "title\n.param f0 = 2.44e9\n.param half = 1\nVhalf half_s 0 {half * vdd}"
+
+test fit-set-mode-none {a deck without a mode line fails} -body {
+    ::pq::fit::set_mode "title\n.param f0 = 2.44e9" 1
+} -returnCodes error -match glob -result {*0 '.param half' lines*}
+
+test fit-set-mode-twice {a deck with two mode lines fails} -body {
+    ::pq::fit::set_mode "title\n.param half = 0\n.param half=1" 0
+} -returnCodes error -match glob -result {*2 '.param half' lines*}
+
+test fit-set-mode-value {a mode other than 0 or 1 fails} -body {
+    ::pq::fit::set_mode "title\n.param half = 0" 2
+} -returnCodes error -match glob -result {*0 or 1 is needed}
 
 # ---------------------------------------------------------------- pq_model in Icarus
 
@@ -139,10 +175,11 @@ set parameters {
 write_file [file join $scratch known.sv] {
 `timescale 1ns / 1ps
 module known;
-    logic bias_en = 1'b0, drv_en = 1'b0, pa_en = 1'b0, fast = 1'b0;
+    logic bias_en = 1'b0, drv_en = 1'b0, pa_en = 1'b0, fast = 1'b0, half_en = 1'b0;
     real  vdd = 1.2, in_amplitude = 0.5, out_amplitude, idd;
     pq_model model (.*);
     initial begin
+        half_en = $test$plusargs("half");
         #10 bias_en = 1'b1;
         #40 drv_en = 1'b1;
         #40 pa_en = 1'b1;
@@ -155,12 +192,22 @@ module known;
 endmodule
 }
 
-proc run_model {params} {
+proc run_model {params args} {
     global root scratch
     exec iverilog -g2012 -o [file join $scratch known] [file join $root model/pq_model.sv] \
         [file join $scratch known.sv]
-    exec vvp -n [file join $scratch known] +pq_model_params=$params
+    exec vvp -n [file join $scratch known] +pq_model_params=$params {*}$args
 }
+
+# A half-power set unlike the full one in every stage and current.
+set half_set {
+    half_drv_gain 1.0  half_drv_sat 0.4  half_drv_smooth 1.0
+    half_out_gain 2.0  half_out_sat 1.0  half_out_smooth 2.0
+    half_idd_bias 0.5e-3  half_idd_drv 2e-3  half_idd_pa 3e-3  half_idd_c1 0.004  half_idd_c2 0.002
+}
+set shared_set [dict filter $parameters script {name value} {
+    expr {$name ni $::pq::fit::moded}
+}]
 
 test fit-model-rapp-point {pq_model's settled output is the two Rapp curves in turn} -body {
     ::pq::fit::write_parameters [file join $scratch known.params] $parameters "# known answers"
@@ -195,6 +242,40 @@ test fit-model-garbled-value {vvp exits non-zero on a value that does not parse}
         [string map {"pa_tau 6.0" "pa_tau 6.0x"} [join [lmap {n v} $parameters {list $n $v}] \n]]\n
     run_model [file join $scratch garbled.params]
 } -returnCodes error -match glob -result {*is not a name and a number*}
+
+test fit-model-half-point {with half_en high pq_model follows the half-power set} -body {
+    ::pq::fit::write_parameters [file join $scratch both.params] \
+        [dict merge $parameters $half_set] "# both modes"
+    set full [run_model [file join $scratch both.params]]
+    set half [run_model [file join $scratch both.params] +half]
+    regexp -line {^settled (\S+) (\S+)$} $full -> full_out
+    regexp -line {^settled (\S+) (\S+)$} $half -> out idd
+    # By hand: gate = 0.5 / (1 + (0.5 / 0.4)^2)^(1/2) = 0.312348;
+    # out = 0.624695 / (1 + 0.624695^4)^(1/4) = 0.602945.
+    set expected_idd [expr {1e-6 + 0.5e-3 + 2e-3 + 3e-3 + 0.004 * 0.602945 + 0.002 * 0.602945 ** 2}]
+    list [expr {abs($full_out - 2.214902) < 2e-6}] [expr {abs($out - 0.602945) < 2e-6}] \
+        [expr {abs($idd - $expected_idd) < 1e-7}]
+} -result {1 1 1}
+
+test fit-model-half-only {a file with the half-power set alone runs in that mode only} -body {
+    ::pq::fit::write_parameters [file join $scratch half.params] \
+        [dict merge $shared_set $half_set] "# half-power mode"
+    set half [run_model [file join $scratch half.params] +half]
+    regexp -line {^settled (\S+) (\S+)$} $half -> out
+    list [expr {abs($out - 0.602945) < 2e-6}] \
+        [catch {run_model [file join $scratch half.params]} message] \
+        [string match {*has no full-power parameters*} $message]
+} -result {1 1 1}
+
+test fit-model-half-missing {half_en high without a half-power set stops vvp} -body {
+    run_model [file join $scratch known.params] +half
+} -returnCodes error -match glob -result {*has no half-power parameters*}
+
+test fit-model-half-partial {a half-power set short of one parameter stops vvp} -body {
+    ::pq::fit::write_parameters [file join $scratch partial.params] \
+        [dict remove [dict merge $parameters $half_set] half_idd_c2] "# one missing"
+    run_model [file join $scratch partial.params]
+} -returnCodes error -match glob -result {*has no half_idd_c2*}
 
 removeDirectory fit_scratch
 cleanupTests
