@@ -78,6 +78,7 @@ let out_cos = v(rfout) * cos(wt)
 let out_sin = v(rfout) * sin(wt)
 
 * last 10 cycles of each 25-cycle step
+* step lines: step, Pin in dBm, Pout in dBm, PAE in %, supply current in mA
 let steps = 34
 let pin_dbm = vector(34)
 let pout_dbm = vector(34)
@@ -97,6 +98,11 @@ while k < steps
   let pout_dbm[k] = 10 * log10(p_out / 1e-3)
   let idd_ma[k] = -i_sup * 1e3
   let pae_pct[k] = 100 * (p_out - p_in) / ($vsup_value * -i_sup)
+  let pin_k = pin_dbm[k]
+  let pout_k = pout_dbm[k]
+  let pae_k = pae_pct[k]
+  let idd_k = idd_ma[k]
+  echo "pout_step $&k $&pin_k $&pout_k $&pae_k $&idd_k"
   let k = k + 1
 end
 
@@ -123,6 +129,26 @@ while k < steps
   let k = k + 1
 end
 echo "p1db_dbm = $&p1db_dbm"
+
+* Supply current and PAE at 8 dBm output, interpolated in Pout between
+* steps. A sweep that stays below 8 dBm says so and prints neither.
+let found = 0
+let k = 1
+while k < steps
+  if (found = 0) & (pout_dbm[k - 1] < 8) & (pout_dbm[k] >= 8)
+    let share = (8 - pout_dbm[k - 1]) / (pout_dbm[k] - pout_dbm[k - 1])
+    let idd_8dbm_ma = idd_ma[k - 1] + share * (idd_ma[k] - idd_ma[k - 1])
+    let pae_8dbm_pct = pae_pct[k - 1] + share * (pae_pct[k] - pae_pct[k - 1])
+    let found = 1
+  end
+  let k = k + 1
+end
+if found = 1
+  echo "idd_8dbm_ma = $&idd_8dbm_ma"
+  echo "pae_8dbm_pct = $&pae_8dbm_pct"
+else
+  echo "pout_8dbm: the sweep stays below 8 dBm"
+end
 
 * the sweep, for the datasheet
 * Write it from a plot of its own with the input power as its scale: wrdata

@@ -155,6 +155,14 @@ if {$bench eq "pout"} {
     puts [format "  P1dB, output                    %7.2f dBm" [figure p1db_dbm]]
     puts [format "  largest PAE (at %+.0f dBm)         %7.2f %%" [lindex $efficient 0] [lindex $efficient 3]]
     puts [format "  small-signal gain (at %+.0f dBm)  %7.2f dB" $pin_gain [figure gain_small_db]]
+    if {[dict exists $figures idd_8dbm_ma]} {
+        puts [format "  IDD at 8 dBm output             %7.2f mA, PAE %.1f %%" \
+            [figure idd_8dbm_ma] [figure pae_8dbm_pct]]
+    } elseif {[regexp -line {^pout_8dbm: the sweep stays below 8 dBm} [slurp [file join $point run.log]]]} {
+        puts "  IDD at 8 dBm output             not reached"
+    } else {
+        fail "the run in $point prints neither idd_8dbm_ma nor that it stays below 8 dBm"
+    }
     puts [format "%9s %9s %8s %7s %9s" "Pin dBm" "Pout dBm" "gain dB" "PAE %" "IDD mA"]
     foreach row $rows {
         lassign $row pin pout gain pae idd
