@@ -94,7 +94,7 @@ $(ROUTED): rtl/pq_seq.sv flow/pq_seq.tcl
 
 $(SEQ_CELLS): $(ROUTED) flow/cells_spice.tcl
 	@mkdir -p $(@D)
-	tclsh flow/cells_spice.tcl $< $(STDCELLS) $@ clk rst_n en bias_en drv_en pa_en fast ready VDD VSS
+	tclsh flow/cells_spice.tcl $< $(STDCELLS) $@ clk rst_n en half bias_en drv_en pa_en fast ready half_en VDD VSS
 
 # ---------------------------------------------------------------- core layout
 

@@ -19,6 +19,8 @@ core_mu: S-parameters of the output units in place, with degeneration
 .include $ROOT/design/pq_out.sp
 .include $ROOT/design/pq_top.sp
 
+.param half = 0
+
 * ---------------------------------------------------------------- macro and ports
 
 .include $ROOT/bench/mu_fixture.sp

@@ -9,6 +9,8 @@ gain: small-signal gain from 2.40 to 2.4835 GHz
 .include $ROOT/design/pq_out.sp
 .include $ROOT/design/pq_top.sp
 
+.param half = 0
+
 * ---------------------------------------------------------------- supply
 
 Vsup  vsup  0      {vdd}
@@ -27,10 +29,12 @@ Vbias bias_s 0 {vdd}
 Vdrv  drv_s  0 {vdd}
 Vpa   pa_s   0 {vdd}
 Vfast fast_s 0 0
+Vhalf half_s 0 {half * vdd}
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -41,7 +45,7 @@ Rrfp  rfp_s  rfip 50
 Rrfn  rfn_s  rfin 50
 Rload rfout  0    50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 .control
 set num_threads=1

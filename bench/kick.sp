@@ -10,6 +10,8 @@ kick: ring-down after a kick into an output gate and into VDD, no carrier
 .include $ROOT/design/pq_top.sp
 .include $ROOT/bench/kick_shape.sp
 
+.param half = 0
+
 * ---------------------------------------------------------------- supply
 
 Vsup  vsup  0      {vdd}
@@ -28,10 +30,12 @@ Vbias bias_s 0 {vdd}
 Vdrv  drv_s  0 {vdd}
 Vpa   pa_s   0 {vdd}
 Vfast fast_s 0 0
+Vhalf half_s 0 {half * vdd}
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -42,7 +46,7 @@ Rrfp  rfp_s  rfip 50
 Rrfn  rfn_s  rfin 50
 Rload rfout  0    50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 * ---------------------------------------------------------------- kicks
 

@@ -7,7 +7,8 @@ model_stage: the output stage driven at its gates, stepped, for the model fit
 .include $ROOT/design/pq_comb.sp
 .include $ROOT/design/pq_out.sp
 
-.param f0 = 2.44e9
+.param f0   = 2.44e9
+.param half = 0
 
 .option reltol=1e-3
 
@@ -32,10 +33,12 @@ Vbias bias_s 0 {vdd}
 Vdrv  drv_s  0 {vdd}
 Vpa   pa_s   0 {vdd}
 Vfast fast_s 0 0
+Vhalf half_s 0 {half * vdd}
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- bias and feed
 
@@ -43,19 +46,21 @@ Rfast fast_s fast    1k
 * corner's VG_OUT and the clamps get pq_top's control. The regulator is
 * loaded by the interstage's primary tap capacitance and the bias by the
 * secondaries' tap decoupling.
-XBIAS vdd vss iref bias_en drv_en pa_en fast vg_drv vg_out vref ib_vreg
-+     drv_on drv_clamp pa_clamp pq_bias
+XBIAS vdd vss iref bias_en drv_en pa_en fast half_en vg_drv vg_out vg_off
++     vref ib_vreg drv_on drv_clamp pa_clamp tune tune_b pq_bias
 XVREG vdd vss vref ib_vreg drv_on vd_drv vd_drv pq_vreg
 XCD   vd_drv vss cap_cmim w=40u l=40u m=17           ; primary tap, 40 pF
-XCG   vg_out vss cap_cmim w=50u l=50u m=4            ; four secondary taps
+XCG   vg_out vss cap_cmim w=50u l=50u m=2            ; taps of units 1 and 3
+XCGO  vg_off vss cap_cmim w=50u l=50u m=2            ; taps of units 2 and 4
 
 * ---------------------------------------------------------------- gate drive
 
 * Differential peak amplitude at the gates in V, over the range that the
 * chain sweep gives them at the four corners: the first level for a
 * 40-cycle start, then one level every 20 cycles, 180 cycles in all. Every
-* unit's gate pair gets the same sinusoid about VG_OUT; the sources follow
-* VG_OUT and draw nothing from it.
+* unit's gate pair gets the same sinusoid about its own tap (VG_OUT for units
+* 1 and 3, VG_OFF for units 2 and 4); the sources follow the tap and draw
+* nothing from it.
 Vamp  amp   0 pwl(0 0.20
 + {40/f0}  0.20 {40/f0+1p}  0.40
 + {60/f0}  0.40 {60/f0+1p}  0.60
@@ -66,9 +71,11 @@ Vamp  amp   0 pwl(0 0.20
 + {160/f0} 1.30 {160/f0+1p} 1.50)
 Bgp   gp    0 v = v(vg_out) + 0.5 * v(amp) * sin(2 * pi * f0 * time)
 Bgn   gn    0 v = v(vg_out) - 0.5 * v(amp) * sin(2 * pi * f0 * time)
+Bgpo  gpo   0 v = v(vg_off) + 0.5 * v(amp) * sin(2 * pi * f0 * time)
+Bgno  gno   0 v = v(vg_off) - 0.5 * v(amp) * sin(2 * pi * f0 * time)
 Rload rfout 0 50
 
-XOUT  gp gn gp gn gp gn gp gn pa_clamp vdd rfout vss pq_out
+XOUT  gp gn gpo gno gp gn gpo gno pa_clamp tune tune_b vdd rfout vss pq_out
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ model_steps: no-carrier enable steps for the model's delays and time constants
 .param t_bias = 5n
 .param t_drv  = {t_bias + tclk}
 .param t_pa   = {t_bias + 2 * tclk}
+.param half   = 0
 
 .option reltol=1e-3
 
@@ -37,10 +38,12 @@ Vdrv  drv_s  0 pwl(0 0 {t_drv}  0 {t_drv + 1n}  {vdd})
 Vpa   pa_s   0 pwl(0 0 {t_pa}   0 {t_pa + 1n}   {vdd})
 Vfast fast_s 0 pwl(0 0 {t_bias} 0 {t_bias + 1n} {vdd}
 +                  {t_pa + tclk} {vdd} {t_pa + tclk + 1n} 0)
+Vhalf half_s 0 pwl(0 0 {t_bias} 0 {t_bias + 1n} {half * vdd})
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -49,7 +52,7 @@ Rrfp  rfip  0 50
 Rrfn  rfin  0 50
 Rload rfout 0 50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 .control
 set num_threads=1

@@ -9,6 +9,8 @@ mu: S-parameters of each stage in place, with and without degeneration
 .include $ROOT/design/pq_out.sp
 .include $ROOT/design/pq_top.sp
 
+.param half = 0
+
 * ---------------------------------------------------------------- macro and ports
 
 .include $ROOT/bench/mu_fixture.sp

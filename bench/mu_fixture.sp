@@ -20,10 +20,12 @@ Vbias bias_s 0 {vdd}
 Vdrv  drv_s  0 {vdd}
 Vpa   pa_s   0 {vdd}
 Vfast fast_s 0 0
+Vhalf half_s 0 {half * vdd}
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -34,7 +36,7 @@ Ropen_p rfip  0 1G
 Ropen_n rfin  0 1G
 Rload   rfout 0 50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 * ---------------------------------------------------------------- ports
 

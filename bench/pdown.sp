@@ -11,6 +11,7 @@ pdown: supply current in power-down with CLK running
 .include $ROOT/build/seq/pq_seq_cells.spice
 
 .param tclk = 31.25n
+.param half = 0
 
 * ---------------------------------------------------------------- supply
 
@@ -29,13 +30,14 @@ Rref  iref  0      1Meg
 Vclk  clk   0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
 Vrst  rst_n 0 pwl(0 {vdd} 2n {vdd} 3n 0 12n 0 13n {vdd})
 Ven   en    0 0
+Vhalf half  0 {half * vdd}
 
 * ---------------------------------------------------------------- sequencer
 
 * The routed pq_seq in the kit's cells, fed from the macro's VDD behind the
 * bench's 1 nH and 0.2 ohm; Vseq carries its share alone.
 Vseq  vdd   vdd_seq 0
-Xseq  clk rst_n en bias_en drv_en pa_en fast ready vdd_seq vss pq_seq
+Xseq  clk rst_n en half bias_en drv_en pa_en fast ready half_en vdd_seq vss pq_seq
 Rrdy  ready 0       1Meg
 
 * ---------------------------------------------------------------- RF, no carrier
@@ -44,7 +46,7 @@ Rrfp  rfip  0 50
 Rrfn  rfin  0 50
 Rload rfout 0 50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ psat: full drive at 2.44 GHz, then every enable dropped with the carrier on
 .param pin_dbm = 0
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param t_drop  = {80 / f0}
+.param half    = 0
 
 * reltol 1e-3 gave the same Pout, PAE and current as 1e-4 within 0.01 dB
 * and 0.05 % in a 60-cycle run, in half the time.
@@ -37,10 +38,12 @@ Vbias bias_s 0 pwl(0 {vdd} {t_drop} {vdd} {t_drop + 1n} 0)
 Vdrv  drv_s  0 pwl(0 {vdd} {t_drop} {vdd} {t_drop + 1n} 0)
 Vpa   pa_s   0 pwl(0 {vdd} {t_drop} {vdd} {t_drop + 1n} 0)
 Vfast fast_s 0 0
+Vhalf half_s 0 pwl(0 {half * vdd} {t_drop} {half * vdd} {t_drop + 1n} 0)
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -51,7 +54,7 @@ Rrfp  rfp_s  rfip 50
 Rrfn  rfn_s  rfin 50
 Rload rfout  0    50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 .control
 set num_threads=1

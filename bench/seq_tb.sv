@@ -14,12 +14,14 @@ module seq_tb;
     logic       clk             = 1'b0;
     logic       rst_n           = 1'b1;
     logic       en              = 1'b0;
+    logic       half            = 1'b0;
     logic       clock_running   = 1'b1;
     logic       bias_en;
     logic       drv_en;
     logic       pa_en;
     logic       fast;
     logic       ready;
+    logic       half_en;
 
     real        vdd             = 1.2;
     real        in_amplitude    = 0.894;    // full drive, 0 dBm available
@@ -41,6 +43,8 @@ module seq_tb;
     int         gated_edges     = 0;
     logic [2:0] stages_before;
     logic [2:0] stages_moved;
+    logic       half_at_edge    = 1'b0;
+    logic       burst_half      = 1'b0;
 
     // ---------------------------------------------------------------- parts
 
@@ -48,11 +52,13 @@ module seq_tb;
         .clk     (clk),
         .rst_n   (rst_n),
         .en      (en),
+        .half    (half),
         .bias_en (bias_en),
         .drv_en  (drv_en),
         .pa_en   (pa_en),
         .fast    (fast),
-        .ready   (ready)
+        .ready   (ready),
+        .half_en (half_en)
     );
 
     pq_model model (
@@ -60,6 +66,7 @@ module seq_tb;
         .drv_en        (drv_en),
         .pa_en         (pa_en),
         .fast          (fast),
+        .half_en       (half_en),
         .vdd           (vdd),
         .in_amplitude  (in_amplitude),
         .out_amplitude (out_amplitude),
@@ -100,9 +107,21 @@ module seq_tb;
                            bias_en, drv_en, pa_en, ready));
     end
 
-    always @(bias_en or drv_en or pa_en or fast or ready) begin
+    always @(bias_en or drv_en or pa_en or fast or ready or half_en) begin
         if (rst_n === 1'b1 && $realtime - last_edge > TOLERANCE)
             fail("an output moved without a CLK edge");
+    end
+
+    // The mode of a burst is HALF as it stood at the CLK edge where bias_en
+    // rose, and half_en follows bias_en in that burst alone.
+    always @(posedge clk) half_at_edge = half;
+    always @(posedge bias_en) burst_half = half_at_edge;
+
+    always @(bias_en or half_en) begin
+        #0.001;
+        if (rst_n === 1'b1 && half_en !== (bias_en && burst_half))
+            fail($sformatf("half_en %b with bias_en %b in a burst sampled with HALF %b",
+                           half_en, bias_en, burst_half));
     end
 
     always @(posedge clk) begin
@@ -128,6 +147,33 @@ module seq_tb;
 
     task automatic expect_off(input string where);
         expect_outputs(0, 0, 0, 0, 0, where);
+        expect_half(1'b0, where);
+    endtask
+
+    task automatic expect_half(input logic mode, input string where);
+        if (half_en !== mode)
+            fail($sformatf("%s: half_en %b, expected %b", where, half_en, mode));
+    endtask
+
+    // The wake-up of expect_wake with half_en high from bias_en on.
+    task automatic expect_half_wake(input logic mode, input string where);
+        for (int k = 0; k <= 9; k++) begin
+            if (k > 0) @(posedge clk);
+            #0.5;
+            expect_outputs(k >= 2, k >= 3, k >= 4, k >= 2 && k <= 4, k >= 8,
+                           $sformatf("%s, edge %0d", where, k));
+            expect_half(mode && k >= 2, $sformatf("%s, edge %0d", where, k));
+        end
+    endtask
+
+    // The shutdown of expect_shutdown with half_en dropping with bias_en.
+    task automatic expect_half_shutdown(input logic mode, input string where);
+        for (int k = 0; k <= 7; k++) begin
+            if (k > 0) @(posedge clk);
+            #0.5;
+            expect_outputs(k < 5, k < 4, k < 3, 0, k < 2, $sformatf("%s, edge %0d", where, k));
+            expect_half(mode && k < 5, $sformatf("%s, edge %0d", where, k));
+        end
     endtask
 
     // Edge k after an EN rise or a reset release, edge 1 being the first to
@@ -172,9 +218,9 @@ module seq_tb;
     endtask
 
     task automatic count_unknown(input string where);
-        logic [4:0] outputs;
-        outputs = {bias_en, drv_en, pa_en, fast, ready};
-        for (int i = 0; i < 5; i++) begin
+        logic [5:0] outputs;
+        outputs = {bias_en, drv_en, pa_en, fast, ready, half_en};
+        for (int i = 0; i < 6; i++) begin
             if ($isunknown(outputs[i])) begin
                 unknown_outputs++;
                 $display("seq_tb: %0.3f ns: %s: output %0d unknown", $realtime, where, i);
@@ -299,6 +345,103 @@ module seq_tb;
         enable_after_edge(1.0, 1'b0);
         expect_shutdown("shutdown after the reset burst");
         expect_quiet(2, "power-down after the reset burst");
+
+        // HALF set a cycle ahead of EN, then cleared
+        enable_after_edge(1.0, 1'b0);
+        half = 1'b1;
+        enable_after_edge(1.0, 1'b1);
+        expect_half_wake(1'b1, "wake-up with HALF set");
+        enable_after_edge(1.0, 1'b0);
+        expect_half_shutdown(1'b1, "shutdown with HALF set");
+        half = 1'b0;
+        expect_quiet(2, "power-down after HALF cleared");
+        enable_after_edge(1.0, 1'b1);
+        expect_half_wake(1'b0, "wake-up with HALF cleared");
+        enable_after_edge(1.0, 1'b0);
+        expect_half_shutdown(1'b0, "shutdown with HALF cleared");
+
+        // HALF toggling in power-down moves nothing and opens no clock gate
+        fork
+            expect_quiet(8, "HALF toggling in power-down");
+            for (int i = 0; i < 12; i++) #(7 + 3 * i) half = !half;
+        join
+        half = 1'b0;
+
+        // HALF changed in a burst takes effect at the next wake-up alone
+        enable_after_edge(1.0, 1'b1);
+        repeat (3) @(posedge clk);
+        #5 half = 1'b1;
+        repeat (8) @(posedge clk);
+        #0.5 expect_outputs(1, 1, 1, 0, 1, "HALF set in a full-mode burst");
+        expect_half(1'b0, "HALF set in a full-mode burst");
+        enable_after_edge(1.0, 1'b0);
+        expect_half_shutdown(1'b0, "shutdown after HALF set in a burst");
+        enable_after_edge(1.0, 1'b1);
+        expect_half_wake(1'b1, "wake-up after HALF set in a burst");
+        #3 half = 1'b0;
+        repeat (4) @(posedge clk);
+        #0.5 expect_half(1'b1, "HALF cleared in a half-mode burst");
+        enable_after_edge(1.0, 1'b0);
+        expect_half_shutdown(1'b1, "shutdown after HALF cleared in a burst");
+        expect_quiet(2, "power-down after HALF changed in bursts");
+
+        // HALF and EN changed in the same CLK cycle, at once and apart in
+        // either order; the burst takes the new HALF
+        for (int i = 0; i < 6; i++) begin
+            offset = 2 + $urandom % 20;
+            width  = 1 + $urandom % (28 - offset);
+            @(posedge clk);
+            if (i % 2 == 0) begin
+                #(offset) half = !half;
+                #(width) en = 1'b1;
+            end else begin
+                #(offset) en = 1'b1;
+                if (i % 4 == 1) #(width) half = !half;
+                else            half = !half;
+            end
+            expect_half_wake(half, $sformatf("HALF to %b in the cycle of EN, %0d ns apart", half, width));
+            @(posedge clk);
+            #(offset) half = !half;
+            en = 1'b0;
+            expect_half_shutdown(!half, $sformatf("HALF to %b as EN fell", half));
+            expect_quiet(2, "power-down after HALF and EN moved together");
+        end
+        half = 1'b0;
+
+        // EN dropped and raised again in a step-down, with HALF changed.
+        // Raised after edge 1, 2 or 3, EN is seen while bias_en is still
+        // high, so the stages step up again from where they stood, in the
+        // old mode.
+        half = 1'b1;
+        enable_after_edge(1.0, 1'b1);
+        expect_half_wake(1'b1, "wake-up before the interrupted step-downs");
+        for (int k = 1; k <= 3; k++) begin
+            enable_after_edge(1.0, 1'b0);
+            repeat (k) @(posedge clk);
+            #1 half = 1'b0;
+            en = 1'b1;
+            repeat (8) @(posedge clk);
+            #0.5 expect_outputs(1, 1, 1, 0, 1, $sformatf("EN back after edge %0d of a step-down", k));
+            expect_half(1'b1, $sformatf("EN back after edge %0d of a step-down", k));
+            half = 1'b1;
+        end
+
+        // Raised after edge 4, EN is first seen at edge 5, where bias_en
+        // falls, so a new burst starts and samples HALF afresh.
+        enable_after_edge(1.0, 1'b0);
+        repeat (4) @(posedge clk);
+        #1 half = 1'b0;
+        en = 1'b1;
+        for (int k = 1; k <= 9; k++) begin
+            @(posedge clk);
+            #0.5;
+            expect_outputs(k >= 2, k >= 3, k >= 4, k >= 2 && k <= 4, k >= 8,
+                           $sformatf("EN back after edge 4 of a step-down, edge %0d", k));
+            expect_half(1'b0, $sformatf("EN back after edge 4 of a step-down, edge %0d", k));
+        end
+        enable_after_edge(1.0, 1'b0);
+        expect_half_shutdown(1'b0, "shutdown after the interrupted step-downs");
+        expect_quiet(2, "power-down after the step-down cases");
 
         // several wake-ups in a row at fixed random points of the cycle
         for (int i = 0; i < 5; i++) begin

@@ -8,6 +8,8 @@
 .include $ROOT/design/pq_comb.sp
 .include $ROOT/design/pq_out.sp
 
+.param half = 0
+
 * ------------------------------------------------------------ supply and bias
 Vsupply supply 0 {vdd}
 Lsupply supply supply_r 1n
@@ -23,17 +25,20 @@ Vbias_en  bias_en_s 0 {vdd}
 Vdrv_en   drv_en_s  0 {vdd}
 Vpa_en    pa_en_s   0 {vdd}
 Vfast     fast_s    0 0
+Vhalf     half_s    0 {half * vdd}
 Rbias_en  bias_en_s bias_en 1k
 Rdrv_en   drv_en_s  drv_en  1k
 Rpa_en    pa_en_s   pa_en   1k
 Rfast     fast_s    fast    1k
+Rhalf     half_s    half_en 1k
 
 * ------------------------------------------------------------ blocks
 * The front end is wired as in pq_top, with the regulator's FB brought out
 * so that the loop can be broken. The driver behind pq_split and the output
 * stage set the real tap load and its quiescent current. RF is off, and the
 * input pads see their 50 ohm sources.
-Xbias vdd vss iref bias_en drv_en pa_en fast vg_drv vg_out vref ib_vreg drv_on drv_clamp pa_clamp pq_bias
+Xbias vdd vss iref bias_en drv_en pa_en fast half_en vg_drv vg_out vg_off vref ib_vreg drv_on drv_clamp pa_clamp
++     tune tune_b pq_bias
 Xvreg vdd vss vref ib_vreg drv_on fb vout pq_vreg
 
 XCIP   rfip inp  cap_cmim w=18u l=18u
@@ -50,8 +55,8 @@ XLSN   sn vss vss pq_coil l=0.3n
 
 * the probe reads the current that the regulator delivers to the tap
 Vprobe vout tap 0
-Xsplit dp dn tap g1p g1n g2p g2n g3p g3n g4p g4n vg_out vss pq_split
-Xout   g1p g1n g2p g2n g3p g3n g4p g4n pa_clamp vdd rfout vss pq_out
+Xsplit dp dn tap g1p g1n g2p g2n g3p g3n g4p g4n vg_out vg_off vss pq_split
+Xout   g1p g1n g2p g2n g3p g3n g4p g4n pa_clamp tune tune_b vdd rfout vss pq_out
 Rload  rfout 0 50
 XCDEC  vdd vss cap_cmim w=70u l=70u m=28
 

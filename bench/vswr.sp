@@ -12,6 +12,7 @@ vswr: full drive at 2.44 GHz into a VSWR 3:1 load at one phase, device stress
 .param f0      = 2.44e9
 .param pin_dbm = 0
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
+.param half    = 0
 
 .option reltol=1e-3
 
@@ -33,10 +34,12 @@ Vbias bias_s 0 {vdd}
 Vdrv  drv_s  0 {vdd}
 Vpa   pa_s   0 {vdd}
 Vfast fast_s 0 0
+Vhalf half_s 0 {half * vdd}
 Rbias bias_s bias_en 1k
 Rdrv  drv_s  drv_en  1k
 Rpa   pa_s   pa_en   1k
 Rfast fast_s fast    1k
+Rhalf half_s half_en 1k
 
 * ---------------------------------------------------------------- RF
 
@@ -45,7 +48,7 @@ Vrfn  rfn_s  0 sin(0 {amp} {f0} 0 0 180)
 Rrfp  rfp_s  rfip 50
 Rrfn  rfn_s  rfin 50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 * ---------------------------------------------------------------- load
 

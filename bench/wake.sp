@@ -13,6 +13,7 @@ wake: EN edge to settled envelope with the sequencer acting
 .param pin_dbm = 0
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param tclk    = 31.25n
+.param half    = 0
 
 * At reltol 3e-3 a 60-cycle psat run gave Pout 0.1 dB lower than at 1e-4
 * in a fifth of the time, which is close enough for a 0.5 dB settling band.
@@ -33,10 +34,12 @@ Rref  iref  0      1Meg
 * ---------------------------------------------------------------- clock, reset, enable
 
 * RST_N is pulsed after t = 0 so that Icarus sees the reset edge. EN rises
-* 1 ns after a CLK edge, the longest wait of the synchroniser.
+* 1 ns after a CLK edge, the longest wait of the synchroniser. HALF settles
+* 21 ns ahead of EN, between two CLK edges.
 Vclk  clk   0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
 Vrst  rst_n 0 pwl(0 {vdd} 2n {vdd} 3n 0 12n 0 13n {vdd})
 Ven   en    0 pwl(0 0 {2 * tclk + 1n} 0 {2 * tclk + 2n} {vdd})
+Vhalf half  0 pwl(0 0 {tclk + 10n} 0 {tclk + 11n} {half * vdd})
 
 * The thresholds are 2 uV apart. Between them the bridge outputs X, and
 * Icarus takes 0 to X to 1 as two rising edges; with the picosecond steps
@@ -47,15 +50,16 @@ Ven   en    0 pwl(0 0 {2 * tclk + 1n} 0 {2 * tclk + 2n} {vdd})
 + input_load = 1f)
 .model seq_logic d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pq_seq"]
 
-Ain   [clk rst_n en] [clk_d rst_n_d en_d] seq_in
-Aseq  [clk_d rst_n_d en_d] [bias_d drv_d pa_d fast_d ready_d] seq_logic
-Aout  [bias_d drv_d pa_d fast_d ready_d] [bias_o drv_o pa_o fast_o ready] seq_out
+Ain   [clk rst_n en half] [clk_d rst_n_d en_d half_d] seq_in
+Aseq  [clk_d rst_n_d en_d half_d] [bias_d drv_d pa_d fast_d ready_d half_en_d] seq_logic
+Aout  [bias_d drv_d pa_d fast_d ready_d half_en_d] [bias_o drv_o pa_o fast_o ready half_o] seq_out
 
 * Standard-cell outputs, about 1 kohm each
 Rbias bias_o bias_en 1k
 Rdrv  drv_o  drv_en  1k
 Rpa   pa_o   pa_en   1k
 Rfast fast_o fast    1k
+Rhalf half_o half_en 1k
 Rrdy  ready  0       1Meg
 
 * ---------------------------------------------------------------- RF
@@ -66,7 +70,7 @@ Rrfp  rfp_s  rfip 50
 Rrfn  rfn_s  rfin 50
 Rload rfout  0    50
 
-Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast pq_top
+Xtop rfip rfin rfout vdd vss iref bias_en drv_en pa_en fast half_en pq_top
 
 .control
 set num_threads=1

@@ -11,13 +11,17 @@ C {ipin.sym} -600 120 0 0 {name=p4 lab=BIAS_EN}
 C {ipin.sym} -600 160 0 0 {name=p5 lab=DRV_EN}
 C {ipin.sym} -600 200 0 0 {name=p6 lab=PA_EN}
 C {ipin.sym} -600 240 0 0 {name=p7 lab=FAST}
-C {opin.sym} -600 280 0 0 {name=p8 lab=VG_DRV}
-C {opin.sym} -600 320 0 0 {name=p9 lab=VG_OUT}
-C {opin.sym} -600 360 0 0 {name=p10 lab=VREF}
-C {opin.sym} -600 400 0 0 {name=p11 lab=IB_VREG}
-C {opin.sym} -600 440 0 0 {name=p12 lab=DRV_ON}
-C {opin.sym} -600 480 0 0 {name=p13 lab=DRV_CLAMP}
-C {opin.sym} -600 520 0 0 {name=p14 lab=PA_CLAMP}
+C {ipin.sym} -600 280 0 0 {name=p8 lab=HALF_EN}
+C {opin.sym} -600 320 0 0 {name=p9 lab=VG_DRV}
+C {opin.sym} -600 360 0 0 {name=p10 lab=VG_OUT}
+C {opin.sym} -600 400 0 0 {name=p11 lab=VG_OFF}
+C {opin.sym} -600 440 0 0 {name=p12 lab=VREF}
+C {opin.sym} -600 480 0 0 {name=p13 lab=IB_VREG}
+C {opin.sym} -600 520 0 0 {name=p14 lab=DRV_ON}
+C {opin.sym} -600 560 0 0 {name=p15 lab=DRV_CLAMP}
+C {opin.sym} -600 600 0 0 {name=p16 lab=PA_CLAMP}
+C {opin.sym} -600 640 0 0 {name=p17 lab=TUNE}
+C {opin.sym} -600 680 0 0 {name=p18 lab=TUNE_B}
 T {enable receivers} -60 -110 0 0 0.4 0.4 {}
 L 4 -60 -70 2520 -70 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIBn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -628,6 +632,91 @@ C {lab_pin.sym} 820 5720 0 0 {name=l380 lab=drv_off}
 C {lab_pin.sym} 860 5750 0 1 {name=l381 lab=VSS}
 C {lab_pin.sym} 860 5720 0 1 {name=l382 lab=VSS}
 T {dumps the current while off} 900 5760 0 0 0.2 0.2 {}
+T {half-power mode} -60 5870 0 0 0.4 0.4 {}
+L 4 -60 5910 2520 5910 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5980 0 0 {name=MIHn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5950 0 1 {name=l601 lab=half_n}
+C {lab_pin.sym} -20 5980 0 0 {name=l602 lab=HALF_EN}
+C {lab_pin.sym} 20 6010 0 1 {name=l603 lab=VSS}
+C {lab_pin.sym} 20 5980 0 1 {name=l604 lab=VSS}
+T {mode receiver, minimum drive} 60 6020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5980 0 0 {name=MIHp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 5950 0 1 {name=l605 lab=VDD}
+C {lab_pin.sym} 400 5980 0 0 {name=l606 lab=HALF_EN}
+C {lab_pin.sym} 440 6010 0 1 {name=l607 lab=half_n}
+C {lab_pin.sym} 440 5980 0 1 {name=l608 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5980 0 0 {name=MHOn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5950 0 1 {name=l609 lab=half_on}
+C {lab_pin.sym} 820 5980 0 0 {name=l610 lab=half_n}
+C {lab_pin.sym} 860 6010 0 1 {name=l611 lab=VSS}
+C {lab_pin.sym} 860 5980 0 1 {name=l612 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5980 0 0 {name=MHOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 5950 0 1 {name=l613 lab=VDD}
+C {lab_pin.sym} 1240 5980 0 0 {name=l614 lab=half_n}
+C {lab_pin.sym} 1280 6010 0 1 {name=l615 lab=half_on}
+C {lab_pin.sym} 1280 5980 0 1 {name=l616 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5980 0 0 {name=MTIn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 5950 0 1 {name=l617 lab=tune_n}
+C {lab_pin.sym} 1660 5980 0 0 {name=l618 lab=half_on}
+C {lab_pin.sym} 1700 6010 0 1 {name=l619 lab=VSS}
+C {lab_pin.sym} 1700 5980 0 1 {name=l620 lab=VSS}
+T {switch gate drivers} 1740 6020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5980 0 0 {name=MTIp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 5950 0 1 {name=l621 lab=VDD}
+C {lab_pin.sym} 2080 5980 0 0 {name=l622 lab=half_on}
+C {lab_pin.sym} 2120 6010 0 1 {name=l623 lab=tune_n}
+C {lab_pin.sym} 2120 5980 0 1 {name=l624 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6240 0 0 {name=MTUn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6210 0 1 {name=l625 lab=TUNE}
+C {lab_pin.sym} -20 6240 0 0 {name=l626 lab=tune_n}
+C {lab_pin.sym} 20 6270 0 1 {name=l627 lab=VSS}
+C {lab_pin.sym} 20 6240 0 1 {name=l628 lab=VSS}
+T {several pF of sg13_hv gates behind their series resistors, edges of about 2 ns} 60 6280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 6240 0 0 {name=MTUp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 6210 0 1 {name=l629 lab=VDD}
+C {lab_pin.sym} 400 6240 0 0 {name=l630 lab=tune_n}
+C {lab_pin.sym} 440 6270 0 1 {name=l631 lab=TUNE}
+C {lab_pin.sym} 440 6240 0 1 {name=l632 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 6240 0 0 {name=MTBn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 6210 0 1 {name=l633 lab=TUNE_B}
+C {lab_pin.sym} 820 6240 0 0 {name=l634 lab=half_on}
+C {lab_pin.sym} 860 6270 0 1 {name=l635 lab=VSS}
+C {lab_pin.sym} 860 6240 0 1 {name=l636 lab=VSS}
+T {floating-node bias through about 10 kohm, no DC load} 900 6280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 6240 0 0 {name=MTBp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 6210 0 1 {name=l637 lab=VDD}
+C {lab_pin.sym} 1240 6240 0 0 {name=l638 lab=half_on}
+C {lab_pin.sym} 1280 6270 0 1 {name=l639 lab=TUNE_B}
+C {lab_pin.sym} 1280 6240 0 1 {name=l640 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6500 0 0 {name=MGON l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6470 0 1 {name=l641 lab=VG_OUT}
+C {lab_pin.sym} -20 6500 0 0 {name=l642 lab=half_n}
+C {lab_pin.sym} 20 6530 0 1 {name=l643 lab=VG_OFF}
+C {lab_pin.sym} 20 6500 0 1 {name=l644 lab=VSS}
+T {VG_OFF follows VG_OUT in full mode and in power-down. VG_OUT sits mid-rail, where both halves conduct weakly, so the gate is wide: VG_OFF and its 7.6 pF trail VG_OUT by under 1 ns at slow through the fast charge} 60 6540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 6500 0 0 {name=MGOP l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 6470 0 1 {name=l645 lab=VG_OUT}
+C {lab_pin.sym} 400 6500 0 0 {name=l646 lab=half_on}
+C {lab_pin.sym} 440 6530 0 1 {name=l647 lab=VG_OFF}
+C {lab_pin.sym} 440 6500 0 1 {name=l648 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 6500 0 0 {name=MGOC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 6470 0 1 {name=l649 lab=VG_OFF}
+C {lab_pin.sym} 820 6500 0 0 {name=l650 lab=half_on}
+C {lab_pin.sym} 860 6530 0 1 {name=l651 lab=VSS}
+C {lab_pin.sym} 860 6500 0 1 {name=l652 lab=VSS}
+T {holds the off units' tap at VSS in half mode. Never on VG_OUT, which still biases units 1 and 3} 900 6540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 6500 0 0 {name=MHS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 6470 0 1 {name=l653 lab=VG_DRV}
+C {lab_pin.sym} 1240 6500 0 0 {name=l654 lab=half_on}
+C {lab_pin.sym} 1280 6530 0 1 {name=l655 lab=vgd_h}
+C {lab_pin.sym} 1280 6500 0 1 {name=l656 lab=VSS}
+T {driver step, switch in the drain so that MRH keeps the replica current density} 1320 6540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 6500 0 0 {name=MRH l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 6470 0 1 {name=l657 lab=vgd_h}
+C {lab_pin.sym} 1660 6500 0 0 {name=l658 lab=VG_DRV}
+C {lab_pin.sym} 1700 6530 0 1 {name=l659 lab=VSS}
+C {lab_pin.sym} 1700 6500 0 1 {name=l660 lab=VSS}
+T {replica branch beside MRD in half mode. Its width sets the step: the driver draws about 4/(4 + w) of its full-mode current, and w = 12 um gives 3.9 mA against 13.0 mA at typ} 1740 6540 0 0 0.2 0.2 {}
 L 4 -600 -330 2520 -330 {}
 T {pq_bias.sch   bias mirror, reference and enable receivers} -600 -310 0 0 0.5 0.5 {}
 L 4 -600 -250 2520 -250 {}

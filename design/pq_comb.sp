@@ -6,7 +6,7 @@
 * transformer, so the inductance matrix is block diagonal and positive definite.
 * The secondaries of units 1 and 2 are stacked from RFOUT to VSS, as are those of
 * units 3 and 4, and the two strings share the load.
-.subckt pq_comb D1P D1N D2P D2N D3P D3N D4P D4N VDD RFOUT VSS
+.subckt pq_comb D1P D1N D2P D2N D3P D3N D4P D4N TUNE TUNE_B VDD RFOUT VSS
 X1  D1P D1N VDD RFOUT MID12 VSS pq_comb_section
 X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section
 X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section

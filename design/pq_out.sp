@@ -4,7 +4,7 @@
 
 * lsrc is the degeneration coil at each source, set for mu above 1.05 in both
 * modes. degen = 0 ties the sources to VSS, for the mu table without degeneration.
-.subckt pq_out G1P G1N G2P G2N G3P G3N G4P G4N CLAMP VDD RFOUT VSS degen=1 lsrc=0.5n
+.subckt pq_out G1P G1N G2P G2N G3P G3N G4P G4N CLAMP TUNE TUNE_B VDD RFOUT VSS degen=1 lsrc=0.5n
 + rgate_p=0.95 rgate_n=1.02
 
 * ------------------------------------------------------------------ core and coils
@@ -69,7 +69,7 @@ CW_G4N G4N VSS 17f
 
 * ------------------------------------------------------------------ combiner
 
-XCOMB D1P D1N D2P D2N D3P D3N D4P D4N VDD RFOUT VSS pq_comb
+XCOMB D1P D1N D2P D2N D3P D3N D4P D4N TUNE TUNE_B VDD RFOUT VSS pq_comb
 
 * ------------------------------------------------------------------ wire loads
 

@@ -79,13 +79,16 @@ XCG   VG  VSS cap_cmim w={cgw} l={cgl}
 .ends pq_split_unit
 
 * ------------------------------------------------------------------ four units
-* The primaries share the drive in parallel. GnP is in phase with DP.
-.subckt pq_split DP DN VD G1P G1N G2P G2N G3P G3N G4P G4N VG VSS
+* The primaries share the drive in parallel. GnP is in phase with DP. Units
+* 2 and 4 take their tap from VG_OFF, which pq_bias holds at VSS in half
+* mode while VG keeps biasing units 1 and 3. VG_OFF's decoupling is XT2's
+* and XT4's own XCG, 7.6 pF in all.
+.subckt pq_split DP DN VD G1P G1N G2P G2N G3P G3N G4P G4N VG VG_OFF VSS
 
-XT1   DP DN VD G1P G1N VG VSS pq_split_unit
-XT2   DP DN VD G2P G2N VG VSS pq_split_unit
-XT3   DP DN VD G3P G3N VG VSS pq_split_unit
-XT4   DP DN VD G4P G4N VG VSS pq_split_unit
+XT1   DP DN VD G1P G1N VG     VSS pq_split_unit
+XT2   DP DN VD G2P G2N VG_OFF VSS pq_split_unit
+XT3   DP DN VD G3P G3N VG     VSS pq_split_unit
+XT4   DP DN VD G4P G4N VG_OFF VSS pq_split_unit
 
 * primary tap, 40 pF
 XCD   VD VSS cap_cmim w=40u l=40u m=17

@@ -2,7 +2,7 @@
 * pq_top.sp   pewter-quad power amplifier macro
 * ------------------------------------------------------------------------------
 
-.subckt pq_top RFIP RFIN RFOUT VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST
+.subckt pq_top RFIP RFIN RFOUT VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST HALF_EN
 
 * ------------------------------------------------------------------ input match
 * Series cap_cmim blocks DC from the pads. The shunt coil across the gates is
@@ -15,8 +15,8 @@ XLINN  LMID  INN  VSS pq_coil  l=5.5n
 XRCM   LMID  VG_DRV VSS rppd w=4u l=1.27u
 
 * ------------------------------------------------------------------ bias and feed
-XBIAS  VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST VG_DRV VG_OUT VREF IB_VREG
-+      DRV_ON DRV_CLAMP PA_CLAMP pq_bias
+XBIAS  VDD VSS IREF BIAS_EN DRV_EN PA_EN FAST HALF_EN VG_DRV VG_OUT VG_OFF
++      VREF IB_VREG DRV_ON DRV_CLAMP PA_CLAMP TUNE TUNE_B pq_bias
 XVREG  VDD VSS VREF IB_VREG DRV_ON VD_DRV VD_DRV pq_vreg
 
 * ------------------------------------------------------------------ driver
@@ -37,10 +37,10 @@ XMCP   VSS VCL DP DP sg13_lv_pmos w=300u l=0.13u ng=60
 XMCN   VSS VCL DN DN sg13_lv_pmos w=300u l=0.13u ng=60
 
 * ------------------------------------------------------------------ interstage
-XSPLIT DP DN VD_DRV G1P G1N G2P G2N G3P G3N G4P G4N VG_OUT VSS pq_split
+XSPLIT DP DN VD_DRV G1P G1N G2P G2N G3P G3N G4P G4N VG_OUT VG_OFF VSS pq_split
 
 * ------------------------------------------------------------------ output stage
-XOUT   G1P G1N G2P G2N G3P G3N G4P G4N PA_CLAMP VDD RFOUT VSS pq_out
+XOUT   G1P G1N G2P G2N G3P G3N G4P G4N PA_CLAMP TUNE TUNE_B VDD RFOUT VSS pq_out
 
 * ------------------------------------------------------------------ wire loads
 * Estimated wire capacitance to VSS, not extracted: pad runs of 150 um, gate

@@ -27,14 +27,14 @@ proc write_text {path text} {
 set period 31.25
 set derate 0.05
 
-# EN and RST_N are asynchronous to CLK; the delays only give the flow a
-# budget at the pins.
+# EN, HALF and RST_N are asynchronous to CLK; the delays only give the flow
+# a budget at the pins.
 write_text $out/pq_seq.sdc [string map [list @PERIOD@ $period \
         @EARLY@ [expr {1 - $derate}] @LATE@ [expr {1 + $derate}]] {
 current_design pq_seq
 create_clock -name clk -period @PERIOD@ [get_ports clk]
 set_clock_transition 1.0 [get_clocks clk]
-set_input_delay  [expr {@PERIOD@ * 0.2}] -clock clk [get_ports {en rst_n}]
+set_input_delay  [expr {@PERIOD@ * 0.2}] -clock clk [get_ports {en half rst_n}]
 set_output_delay [expr {@PERIOD@ * 0.2}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 set_timing_derate -early @EARLY@

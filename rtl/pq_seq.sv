@@ -8,11 +8,13 @@ module pq_seq (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic half,
     output logic bias_en,
     output logic drv_en,
     output logic pa_en,
     output logic fast,
-    output logic ready
+    output logic ready,
+    output logic half_en
 );
 
     localparam int unsigned READY_CYCLES = 4;
@@ -24,6 +26,7 @@ module pq_seq (
     logic       gated_clk;
     logic       step_up;
     logic       step_down;
+    logic       bias_next;
     logic [1:0] count;
 
     // ---------------------------------------------------------------- synchroniser
@@ -80,6 +83,21 @@ module pq_seq (
             end
             fast <= step_up && !pa_en;
         end
+    end
+
+    // ---------------------------------------------------------------- half-power mode
+
+    // HALF is not synchronised. It is sampled only at the edge where bias_en
+    // rises from all-off, one CLK period after the edge at which sync_first
+    // first saw EN, so a HALF that settles no later than EN rises has been
+    // stable for a full period there. A synchroniser would put another flop
+    // on CLK in power-down. half_en falls at the edge where bias_en falls, so
+    // the mode holds while any stage is on and bias_en keeps its clock open.
+    assign bias_next = step_up ? 1'b1 : step_down ? drv_en : bias_en;
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) half_en <= 1'b0;
+        else        half_en <= bias_next && (bias_en ? half_en : half);
     end
 
     // ---------------------------------------------------------------- ready

@@ -139,7 +139,7 @@ set parameters {
 write_file [file join $scratch known.sv] {
 `timescale 1ns / 1ps
 module known;
-    logic bias_en = 1'b0, drv_en = 1'b0, pa_en = 1'b0, fast = 1'b0;
+    logic bias_en = 1'b0, drv_en = 1'b0, pa_en = 1'b0, fast = 1'b0, half_en = 1'b0;
     real  vdd = 1.2, in_amplitude = 0.5, out_amplitude, idd;
     pq_model model (.*);
     initial begin
