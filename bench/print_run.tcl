@@ -60,14 +60,25 @@ set process [dict get $condition lv]
 if {[dict get $condition hv] ne $process} {
     set process "lv [dict get $condition lv], hv [dict get $condition hv]"
 }
+# signoff's own .param half comes first in run.sp, ahead of the deck's
+# default, and a run without it is in the full-power mode.
+set mode "full-power mode"
+if {[regexp -line -nocase {^\.param\s+half\s*=\s*(\S+)} $header - half]} {
+    if {![string is double -strict $half] || ($half != 0 && $half != 1)} {
+        fail "half is '$half' in the run's deck or header in $point"
+    }
+    if {$half == 1} {
+        set mode "half-power mode"
+    }
+}
 set view "schematic core"
 if {[file exists [file join $point cells.spice]] &&
         [regexp -line {^\*.*pq_core, extracted} [slurp [file join $point cells.spice]]]} {
     set view "extracted core"
 }
-set ran [format "ran: %s at %s (%s, %s V, %s C, passives %s), %s; run folder %s" \
+set ran [format "ran: %s at %s (%s, %s V, %s C, passives %s, %s), %s; run folder %s" \
     $bench [file tail $point] $process [dict get $condition vdd] [dict get $condition temp] \
-    [dict get $condition res] $view $point]
+    [dict get $condition res] $mode $view $point]
 
 # ---------------------------------------------------------------- figures
 
