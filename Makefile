@@ -127,9 +127,13 @@ layout: build
 RUNS := build/signoff/runs
 RUN   = $(RUNS)/$@-$(CORNER)$(subst =,,$(subst $() $(),-,$(if $(AT),-$(AT))))
 
+# signoff sim exits non-zero when a row is missed, and the run's figures
+# are printed all the same before make stops.
+SIM = signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
 mu pout wake model gain psat pdown vreg kick: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(ATARG) --out $(RUN)
-	@tclsh bench/print_run.tcl $@ $(RUN)/spec/$@
+	@echo "$(SIM)"; status=0; $(SIM) || status=$$?; \
+	  tclsh bench/print_run.tcl $@ $(RUN)/spec/$@ || status=1; \
+	  exit $$status
 
 # ---------------------------------------------------------------- committed views
 

@@ -202,7 +202,13 @@ if {$bench eq "wake"} {
 
 if {$bench eq "model"} {
     puts -nonewline [slurp [file join $point pq_model.params]]
-    puts [format "model: Pout within %.3f dB of the transistors' over the sweep (at most 0.5); transistor Psat %.2f dBm" \
+    set sweep [regexp -inline -line -all {^\s+-?[0-9.]+(?:\s+-?[0-9.]+){9}$} [slurp [file join $point command.log]]]
+    if {[llength $sweep] != 8} {
+        fail "command.log in $point holds [llength $sweep] sweep lines where 8 are expected"
+    }
+    puts "  Pin dBm   gate V  model V   out V  model V  Pout dBm  model dBm  error dB   idd mA  model mA"
+    puts [join $sweep "\n"]
+    puts [format "model: largest difference of the model's Pout from the transistors' %.3f dB (at most 0.5); transistor Psat %.2f dBm" \
         [figure pout_error_db] [figure psat_dbm]]
     puts "  parameters: [file join $point pq_model.params]"
     puts $ran
