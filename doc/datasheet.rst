@@ -28,6 +28,8 @@ mismatched load. A third-harmonic trap at RFOUT keeps H3 under -35 dBc.
 A SystemVerilog sequencer on a 32 MHz clock steps bias, driver and output
 stage on in that order. The drawn core holds the four output units with
 their power-down switches, and the coils and transformers lie outside it.
+A half-power mode, selected by HALF, leaves two output units off for about
+6 dB less saturated output power at a lower supply current (section 12).
 
 2 Ports
 =======
@@ -66,10 +68,15 @@ ground, and the reference current returns to it.
    * - READY
      - out
      - asserted four clock cycles after the output stage is stepped on
+   * - HALF
+     - in
+     - half-power mode, sampled as the bias is stepped on from power-down,
+       stable from the rising EN until then
 
-The analog part, pq_top, also has the sequencer's four enables (BIAS_EN,
-DRV_EN, PA_EN and FAST) as ports. They are driven by pq_seq in the macro,
-and a testbench may hold them at their settled levels instead.
+The analog part, pq_top, also has the sequencer's five outputs to it
+(BIAS_EN, DRV_EN, PA_EN, FAST and HALF_EN) as ports. They are driven by
+pq_seq in the macro, and a testbench may hold them at their settled levels
+instead.
 
 3 Operating conditions
 ======================
@@ -1054,7 +1061,7 @@ power-down figure of section 4 includes the sequencer's idle current,
 ========
 
 pq_model (model/pq_model.sv) is a real-number SystemVerilog model of the
-macro. Its inputs are the four enables, VDD and the input carrier's
+macro. Its inputs are the four enables, HALF_EN, VDD and the input carrier's
 amplitude, and its outputs are the output amplitude and the supply current.
 Each stage follows a Rapp curve
 
@@ -1192,9 +1199,24 @@ datasheet's CI run) is given in the following table, in the view
 The fitted time constants at typ are 19.4 ns for the bias, 10.4 ns for the
 driver's feed and 3.7 ns for the output stage, with delays of 0.7, 1.4 and
 0.8 ns. ``make model CORNER=X`` runs the model bench at one corner and
-prints the fitted parameters and both figures. The typical corner's
-parameters are kept in model/pq_model_typ.params for the sequencer's
-testbench.
+prints the fitted parameters and both figures.
+
+In the half-power mode (section 12) pq_model follows a second set of
+parameters, which carry a half_ prefix in the parameter file. The set
+holds both stages' Rapp curves, the quiescent currents of the bias, the
+driver and the output stage, and the supply current's quadratic, because
+the driver's bias steps down and only units 1 and 3 are on. The VDD of the
+fit, the power-down current and the enables' delays and time constants are
+shared by both modes. ``make model HALF=1`` runs the model bench with
+HALF_EN held high in its three block runs, fits the half-power set and
+sweeps the model with HALF_EN high. In that mode the driver's gate
+amplitude is the mean over units 1 and 3, and the output-stage run drives
+units 2 and 4 about their own tap, which pq_bias holds at VSS. A parameter
+file may hold either set or both, and pq_model stops with an error when
+HALF_EN is high and the file has no half-power set. The parameters of both
+modes at typ are kept in model/pq_model_typ.params for the sequencer's
+testbench, which runs bursts in both modes. ``make model-params`` writes
+that file from one model run in each mode at typ.
 
 A planted fault reverses one output unit's interstage secondary. The chain
 sweep sees the cancelled unit, while the output-stage run, whose gates are

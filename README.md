@@ -15,15 +15,20 @@ output. Every unit amplifier, the driver included, has an inductive
 degeneration coil of Q 10 at each source, which trades some MSG for a
 higher Edwards mu in both differential and common mode. A SystemVerilog
 sequencer on a 32 MHz clock steps bias, driver and output stage on in
-order.
+order. With HALF set, units 2 and 4 stay off, switched capacitors on the
+combiner's primaries retune it so that units 1 and 3 drive the load alone,
+and the driver's bias steps down, for about 6 dB less saturated output
+power at a lower supply current.
 
 ```
  RFIP/RFIN ─ input match ─ pq_drv ═ pq_split ═ pq_core (4 × pq_ua) ═ pq_comb ─ RFOUT 50 Ω
   100 Ω diff               │ 2 coils   │ tap VD_DRV   │ 8 coils        │ taps VDD
-                           │           │ taps VG_OUT
-                           └─ VG_DRV ─ pq_bias ─ pq_vreg (0.75 V)
- IREF 50 µA ─────────────────────────────┘ ▲ BIAS_EN DRV_EN PA_EN FAST
- CLK 32 MHz, RST_N, EN ────────────── pq_seq (SystemVerilog) ── READY
+                           │           │ taps VG_OUT (units 1 and 3)   │ 4 × pq_tsw
+                           │           │ and VG_OFF (units 2 and 4)    │
+                           └─ VG_DRV ─ pq_bias ─ pq_vreg (0.75 V)      │
+                                         │└─ TUNE, TUNE_B ─────────────┘
+ IREF 50 µA ─────────────────────────────┘ ▲ BIAS_EN DRV_EN PA_EN FAST HALF_EN
+ CLK 32 MHz, RST_N, EN, HALF ──────── pq_seq (SystemVerilog) ── READY
 ```
 
 ## Results
@@ -65,24 +70,32 @@ schematic in place of its extraction.
 | lv/hv skews, smallest stress margin (V) | at least 0 (own row) |  | 0.118 |  | 0.093 | extracted core |
 | VSWR 3:1, four phases, smallest stress margin (V) | at least 0 (own row) |  |  |  | 0.058 | extracted core |
 | Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -66.6 | -63.3 | -68.2 | -73.9 | extracted core |
+| Half power: Psat at full drive (dBm) | at least 8 at typ, 6 at slow (own row) | pending | pending |  |  | extracted core |
+| Half power: PAE at full drive (%) | at least 20 at typ (own row) | pending |  |  |  | extracted core |
+| Half power: stress margin at Psat (V) | at least 0 at typ and fast (own row) | pending |  |  | pending | extracted core |
+| Half power: Edwards mu of units 1 and 3 and the driver | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
+| Half power: ring after a kick, worst of four (dB) | at most -20 at cold and fast (own row) |  |  | pending | pending | extracted core |
+| Half power: EN edge to envelope within 0.5 dB (ns) | at most 300 at slow (own row) |  | pending |  |  | extracted core, pq_seq in d_cosim |
+| Half power: model's Pout against the transistors' (dB) | at most 0.5 at typ and slow (own row) | pending | pending |  |  | model against extracted core |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
--40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
-14.84 and 14.95 dBm and the stress margin between 0.162 and 0.180 V. At the
-lv/hv MOS skews of the slow and fast corners the tap stays within
-12.8 mV of 0.75 V. The stretch goal on Psat is met at typ, and the one on
-PAE is not (28.7 % against 30 %), because the driver's drain clamps
-conduct there. Three of the four planted faults are caught. With the output
-units' sources tied to VSS the mu rows still hold, and that fault is on the
-pending list. The sequencer's testbench with the model around it counts 0
-failures and 0 unknown outputs after reset. The drawn core is 269.8 um
-square, with zero DRC errors and an LVS match for Magic's extraction and
-for the folded one. On the kit's RF MOS model, outside CI, the gain at
-slow is 17.1 dB, under the 18 dB limit (doc/crossings.rst, section 4).
-doc/datasheet.rst holds the whole set of figures with its plots.
-`signoff/pending` lists what is still open, and CI prints it after the
-sign-off.
+-40 C). The half-power rows are marked pending until the next CI run, which
+will give their figures. Over eight fixed-seed mismatch samples at typ,
+Psat lies between 14.84 and 14.95 dBm and the stress margin between 0.162
+and 0.180 V. At the lv/hv MOS skews of the slow and fast corners the tap
+stays within 12.8 mV of 0.75 V. The stretch goal on Psat is met at typ, and
+the one on PAE is not (28.7 % against 30 %), because the driver's drain
+clamps conduct there. Three of the four planted faults are caught. With the
+output units' sources tied to VSS the mu rows still hold, and that fault is
+on the pending list. The sequencer's testbench with the model around it
+counts 0 failures and 0 unknown outputs after reset. The drawn core is
+269.8 um square, with zero DRC errors and an LVS match for Magic's
+extraction and for the folded one. On the kit's RF MOS model, outside CI,
+the gain at slow is 17.1 dB, under the 18 dB limit (doc/crossings.rst,
+section 4). doc/datasheet.rst holds the whole set of figures with its
+plots. `signoff/pending` lists what is still open, and CI prints it after
+the sign-off.
 
 ## Use
 
@@ -106,30 +119,34 @@ the same `setup.sh`):
     make test
 
 The user runs take CORNER (typ, slow, cold or fast; typ by default), and
-the simulated ones also TEMP and VDD. Each keeps its run folder under
-`build/signoff/runs/`, named after the target and its conditions, and ends
+the simulated ones also TEMP, VDD and HALF. HALF=1 runs the half-power
+mode, and HALF=0, the default, the full-power mode. Each keeps its run
+folder under `build/signoff/runs/`, named after the target and its
+conditions (for example `pout-typ-half1` for `make pout HALF=1`), and ends
 as listed in the following table.
 
 | Target | Run | Printed at the end |
 |---|---|---|
 | `make mu CORNER=X` | S-parameters of the driver and each output unit in place, 0.5 to 30.2 GHz, with and without degeneration | the mu and MSG table: for each stage, sources on their coils and tied to VSS, the lowest mu in both modes from 0.5 to 10 GHz and MSG at 2.44 GHz in both modes |
 | `make wake CORNER=X` | EN edge at full drive with the sequencer in d_cosim | the settling time, the envelope error at READY, the drift after EN + 300 ns and Pout after wake-up |
-| `make pout CORNER=X` | input-power sweep from -30 to +3 dBm at 2.44 GHz, 910 carrier cycles | Pout at full drive (0 dBm), the sweep's largest Pout (+3 dBm), P1dB, the largest PAE and the small-signal gain, then Pin, Pout, gain, PAE and supply current at each 1 dB step |
+| `make pout CORNER=X` | input-power sweep from -30 to +3 dBm at 2.44 GHz, 910 carrier cycles | Pout at full drive (0 dBm), the sweep's largest Pout (+3 dBm), P1dB, the largest PAE, the small-signal gain, and the supply current and PAE at 8 dBm output, then Pin, Pout, gain, PAE and supply current at each 1 dB step |
 | `make layout` | Magic draws the output-stage core, and the core's sign-off runs | the DRC count, the LVS result, core_mu at each corner and the core's verdict |
-| `make model CORNER=X` | fits the SystemVerilog model from this corner's block runs | the fitted parameters and the model's agreement with the transistors |
-| `make plots` | gnuplot on the runs of make pout at typ and slow, make mu at fast and make wake at typ | the plots that it wrote in doc/; it fails when one of those runs is missing |
+| `make model CORNER=X` | fits the SystemVerilog model from this corner's block runs, in the mode that HALF selects | the fitted parameters, the model's sweep beside the transistors' and its largest difference from them |
+| `make plots` | gnuplot on the runs of make pout at typ and slow, make pout HALF=1 at typ, make mu at fast and make wake at typ | the plots that it wrote in doc/; it fails when one of those runs is missing |
 
 `make kick` runs the ring-down after a kick into an output gate and into
 VDD with trapezoidal integration, and `make psat`, `make gain`, `make pdown`
 and `make vreg` run one sign-off bench each. TEMP (-40 to 85 C) and VDD
 (1.08 to 1.32 V) move a corner's temperature and supply, and a value
-outside those ranges stops the run at once. Every run ends with a line that
-names its corner, conditions, view and run folder.
+outside those ranges, or a HALF other than 0 or 1, stops the run at once.
+Every run ends with a line that names its corner, conditions, power mode,
+view and run folder, and its figures are printed even when signoff reports
+a missed row.
 
 The user runs leave tracked files alone. Two targets refresh them:
 `make layout-plot` redraws doc/pq_core_layout.png from the drawn core, and
 `make model-params` writes model/pq_model_typ.params, the typical corner's
-fit that the sequencer's testbench reads. The datasheet is doc/datasheet.rst.
+fit in both power modes that the sequencer's testbench reads. The datasheet is doc/datasheet.rst.
 
 ## Files
 
