@@ -23,7 +23,7 @@ set rmargin 10
 
 set ylabel "Pout (dBm)"
 set y2label "PAE (%)"
-set yrange [-10:20]
+set yrange [-20:20]
 set y2range [0:40]
 set ytics nomirror
 set y2tics
