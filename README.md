@@ -72,9 +72,13 @@ schematic in place of its extraction.
 | Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -66.6 | -63.3 | -68.2 | -73.9 | extracted core |
 | Half power: Psat at full drive (dBm) | at least 8 at typ, 6 at slow (own row) | pending | pending |  |  | extracted core |
 | Half power: PAE at full drive (%) | at least 20 at typ (own row) | pending |  |  |  | extracted core |
-| Half power: stress margin at Psat (V) | at least 0 at typ and fast (own row) | pending |  |  | pending | extracted core |
-| Half power: Edwards mu of units 1 and 3 and the driver | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
-| Half power: ring after a kick, worst of four (dB) | at most -20 at cold and fast (own row) |  |  | pending | pending | extracted core |
+| Half power, stretch: PAE at full drive (%) | at least 25 at typ (own row) | pending |  |  |  | extracted core |
+| Half power: stress margin, whole psat run (V) | at least 0 at typ and fast (own row) | pending |  |  | pending | extracted core |
+| Half power: Edwards mu, driver, differential | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
+| Half power: Edwards mu, driver, common mode | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
+| Half power: Edwards mu, units 1 and 3, differential | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
+| Half power: Edwards mu, units 1 and 3, common mode | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
+| Half power: ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 at cold and fast (own row) |  |  | pending | pending | extracted core |
 | Half power: EN edge to envelope within 0.5 dB (ns) | at most 300 at slow (own row) |  | pending |  |  | extracted core, pq_seq in d_cosim |
 | Half power: model's Pout against the transistors' (dB) | at most 0.5 at typ and slow (own row) | pending | pending |  |  | model against extracted core |
 
