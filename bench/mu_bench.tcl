@@ -51,7 +51,17 @@ proc assemble {bench lines swaps} {
 
 set supplied  [file join $env(SIGNOFF_DIR) supplied]
 set schematic [file join $env(SIGNOFF_DIR) schematic]
-file mkdir $supplied $schematic
+set half      [file join $env(SIGNOFF_DIR) half]
+file mkdir $supplied $schematic $half
+
+# The deck's mode, whatever signoff's header sets: the mu rows judge both.
+proc mode_deck {deck mode} {
+    set count [regsub -all -line {^\.param half = 0$} $deck ".param half = $mode" deck]
+    if {$count != 1} {
+        fail "bench/mu.sp: no single .param half = 0 line"
+    }
+    return $deck
+}
 
 # core that signoff supplies
 set netlist [::pq::files::read_text $env(SIGNOFF_NETLIST)]
@@ -59,8 +69,9 @@ set supplied_header [::pq::netlist::header $netlist pq_core]
 if {$supplied_header eq ""} {
     fail "$env(SIGNOFF_NETLIST) defines no pq_core"
 }
-::pq::files::write_text [file join $supplied mu.sp] [assemble bench/mu.sp \
-    [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] {}]
+set deck [assemble bench/mu.sp [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] {}]
+::pq::files::write_text [file join $supplied mu.sp] [mode_deck $deck 0]
+::pq::files::write_text [file join $half mu.sp] [mode_deck $deck 1]
 
 # schematic core under its own names
 lassign [::pq::netlist::rename [::pq::files::read_text [file join $root build/netlist/pq_core.spice]] \
@@ -110,8 +121,23 @@ proc simulate {folder deck} {
     }
 }
 
+# The half-mode deck runs beside the other two, so that the bench takes no
+# longer than before on a free core.
+set log [file join $half mu.log]
+foreach old [glob -nocomplain -directory $half *.raw] {
+    file delete $old
+}
+set half_run [open "|sh -c {cd '$half' && exec ngspice -b mu.sp > mu.log 2>&1}" r]
 simulate $supplied mu.sp
 simulate $schematic core_mu.sp
+read $half_run
+if {[catch {close $half_run} message]} {
+    fail "$half/mu.sp: ngspice failed ($message); see $log"
+}
+set errors [regexp -all -inline -nocase -line {^.*(?:\merror\M|aborted|singular matrix|timestep too small).*$} [::pq::files::read_text $log]]
+if {[llength $errors]} {
+    fail "$half/mu.sp: [lindex $errors 0]; see $log"
+}
 
 # ---------------------------------------------------------------- measurement
 
@@ -126,6 +152,10 @@ if {[catch {
     set reference [::pq::mu::measure $schematic deg $::pq::mu::outputs $::pq::mu::band]
     dict for {name result} $reference {
         puts "schematic [::pq::mu::line $name deg $result]"
+    }
+    set halved [::pq::mu::measure $half deg $::pq::mu::half_units $::pq::mu::band]
+    dict for {name result} $halved {
+        puts "half mode [::pq::mu::line $name deg $result]"
     }
 } message]} {
     fail "measurement: $message"
@@ -170,6 +200,10 @@ puts [format "out_dm_min = %.4f" [::pq::mu::lowest $table dm_min]]
 puts [format "out_cm_min = %.4f" [::pq::mu::lowest $table cm_min]]
 puts [format "out_dm_min_sch = %.4f" [::pq::mu::lowest $reference dm_min]]
 puts [format "out_cm_min_sch = %.4f" [::pq::mu::lowest $reference cm_min]]
+puts [format "half_drv_dm_min = %.4f" [dict get $halved drv dm_min]]
+puts [format "half_drv_cm_min = %.4f" [dict get $halved drv cm_min]]
+puts [format "half_out_dm_min = %.4f" [::pq::mu::lowest $halved dm_min [lrange $::pq::mu::half_units 1 end]]]
+puts [format "half_out_cm_min = %.4f" [::pq::mu::lowest $halved cm_min [lrange $::pq::mu::half_units 1 end]]]
 set table [dict get $tables nodeg]
 puts [format "out_dm_min_nodeg = %.4f" [::pq::mu::lowest $table dm_min]]
 puts [format "out_cm_min_nodeg = %.4f" [::pq::mu::lowest $table cm_min]]

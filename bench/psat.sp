@@ -95,6 +95,10 @@ meas tran drv_p_max max v(xtop.dp) from=$&t_from to=$&t_to
 meas tran drv_n_max max v(xtop.dn) from=$&t_from to=$&t_to
 meas tran drv_p_min min v(xtop.dp) from=$&t_from to=$&t_to
 meas tran drv_n_min min v(xtop.dn) from=$&t_from to=$&t_to
+meas tran g2p_max max v(xtop.g2p) from=$&t_from to=$&t_to
+meas tran g2n_max max v(xtop.g2n) from=$&t_from to=$&t_to
+meas tran g4p_max max v(xtop.g4p) from=$&t_from to=$&t_to
+meas tran g4n_max max v(xtop.g4n) from=$&t_from to=$&t_to
 
 let window = t_to - t_from
 let a_c = 2 * out_c / window
@@ -118,5 +122,7 @@ echo "pae_pct = $&pae_pct"
 echo "idd_ma = $&idd_ma"
 echo "drv_peak_v = $&drv_peak_v"
 echo "drv_valley_v = $&drv_valley_v"
+let off_gate_peak_v = max(max(g2p_max, g2n_max), max(g4p_max, g4n_max))
+echo "off_gate_peak_v = $&off_gate_peak_v"
 .endc
 .end

@@ -711,12 +711,12 @@ C {lab_pin.sym} 1240 6500 0 0 {name=l654 lab=half_on}
 C {lab_pin.sym} 1280 6530 0 1 {name=l655 lab=vgd_h}
 C {lab_pin.sym} 1280 6500 0 1 {name=l656 lab=VSS}
 T {driver step, switch in the drain so that MRH keeps the replica current density} 1320 6540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 6500 0 0 {name=MRH l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 6500 0 0 {name=MRH l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 6470 0 1 {name=l657 lab=vgd_h}
 C {lab_pin.sym} 1660 6500 0 0 {name=l658 lab=VG_DRV}
 C {lab_pin.sym} 1700 6530 0 1 {name=l659 lab=VSS}
 C {lab_pin.sym} 1700 6500 0 1 {name=l660 lab=VSS}
-T {replica branch beside MRD in half mode. Its width sets the step: the driver draws about 4/(4 + w) of its full-mode current, and w = 12 um gives 3.9 mA against 13.0 mA at typ} 1740 6540 0 0 0.2 0.2 {}
+T {replica branch beside MRD in half mode. Its width w sets the step: the driver idles at about 4/(4 + w) of its full-mode current, so 8.7 mA against 13.0 mA at typ. At full drive the driver biases itself to about 20 mA at typ whatever w is, and a wider MRH took the driver's gate lower, past the lv rating's |Vgd| through the power-down from Psat (failure note 8.4)} 1740 6540 0 0 0.2 0.2 {}
 L 4 -600 -330 2520 -330 {}
 T {pq_bias.sch   bias mirror, reference and enable receivers} -600 -310 0 0 0.5 0.5 {}
 L 4 -600 -250 2520 -250 {}

@@ -7,10 +7,38 @@
 * The secondaries of units 1 and 2 are stacked from RFOUT to VSS, as are those of
 * units 3 and 4, and the two strings share the load.
 .subckt pq_comb D1P D1N D2P D2N D3P D3N D4P D4N TUNE TUNE_B VDD RFOUT VSS
-X1  D1P D1N VDD RFOUT MID12 VSS pq_comb_section
-X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section
-X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section
-X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section
+X1  D1P D1N VDD RFOUT MID12 VSS pq_comb_section leg=14.8u
+X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section leg=12.4u
+X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section leg=14.8u
+X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section leg=12.4u
+
+* ------------------------------------------------------------------ half-power tuning
+* TUNE closes a pq_tsw across every primary in half mode. Units 2 and 4 stay
+* off, and 4.0 pF across each of their primaries makes its secondary a
+* near-short (2.1 pF would cancel the leakage exactly; more loses less in the
+* switch and the windings). Units 1 and 3 then see twice their load, and
+* 0.73 pF more a drain through XCR retunes them for it. With the switches
+* open, each drain sees the open switch's path and its tuning leg, which
+* together hold the full-mode tuning of 0.56 pF a drain:
+*
+*   per drain       units 1 and 3    units 2 and 4
+*   open switch     0.23 pF          0.33 pF
+*   tuning leg      0.33 pF          0.23 pF
+*
+* The devices' and the windings' own capacitance are alike on all four.
+* XRR gives the nodes between XCR and the switch their DC level.
+XS1   R1P R1N TUNE TUNE_B VSS pq_tsw
+XCR1P D1P R1P cap_cmim w=22u l=22u m=1            ; 0.73 pF
+XCR1N D1N R1N cap_cmim w=22u l=22u m=1
+XRR1P R1P VSS VSS rppd w=1u l=66u m=1 b=0          ; 20 kohm
+XRR1N R1N VSS VSS rppd w=1u l=66u m=1 b=0
+XS3   R3P R3N TUNE TUNE_B VSS pq_tsw
+XCR3P D3P R3P cap_cmim w=22u l=22u m=1
+XCR3N D3N R3N cap_cmim w=22u l=22u m=1
+XRR3P R3P VSS VSS rppd w=1u l=66u m=1 b=0
+XRR3N R3N VSS VSS rppd w=1u l=66u m=1 b=0
+XS2   D2P D2N TUNE TUNE_B VSS pq_tsw
+XS4   D4P D4N TUNE TUNE_B VSS pq_tsw
 
 * output tuning, 0.43 pF beside the secondaries' own capacitance and the
 * trap's 0.45 pF at 2.44 GHz
@@ -35,7 +63,7 @@ XCH3  H3T   VSS cap_cmim w=16.3u l=16.3u m=1      ; 0.40 pF
 * halves, each half couples to the secondary with ks = k*sqrt((1+kh)/2), which
 * gives k between the whole primary and the secondary. The matrix stays positive
 * definite while 1 + kh > 2*ks^2.
-.subckt pq_comb_section P N TAP S1 S2 VSS
+.subckt pq_comb_section P N TAP S1 S2 VSS leg=19.3u
 .param f0 = 2.44e9
 .param q  = 12
 .param lp = 4.71n
@@ -94,7 +122,9 @@ CPS4 TAP S2  61f
 
 * ------------------------------------------------------------------ tuning and damping
 * primary tuning, 0.28 pF across the drains beside the windings' own
-* Two legs of 0.56 pF meet at CM, which sees 49 ohm to VSS. The legs tune
+* Two legs meet at CM, which sees 49 ohm to VSS. Each leg and the open
+* tuning switch's path at its drain make 0.56 pF (pq_comb's table), so leg
+* is 0.33 pF on units 1 and 3 and 0.23 pF on units 2 and 4. The legs tune
 * the drains in series, and in common mode the drains see the 49 ohm. Without
 * it the common mode of the drains is nearly lossless at 10 GHz, and the
 * output units' mu_cm fell to 0.96 at the fast corner on the finger-by-finger
@@ -107,9 +137,9 @@ CPS4 TAP S2  61f
 * which keeps the gain at the slow corner. A higher one gains more there but
 * lets H3 at Psat rise, because the drains then carry less capacitance at
 * 7.32 GHz.
-XCTP P   PC  cap_cmim w=19.3u l=19.3u m=1          ; 0.56 pF, half the tuning each
+XCTP P   PC  cap_cmim w={leg} l={leg} m=1
 XRTP PC  CM  VSS rppd w=50u l=1.37u m=1 b=0        ; 8.5 ohm
-XCTN N   NC  cap_cmim w=19.3u l=19.3u m=1
+XCTN N   NC  cap_cmim w={leg} l={leg} m=1
 XRTN NC  CM  VSS rppd w=50u l=1.37u m=1 b=0
 XRCM CM  VSS VSS rppd w=10u l=1.6u m=1 b=0         ; 49 ohm, common-mode damping
 .ends pq_comb_section

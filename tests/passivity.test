@@ -48,6 +48,7 @@ proc passivity {cell files} {
     puts $channel "passivity of $cell"
     puts $channel ".lib [file join $models cornerCAP.lib] cap_typ"
     puts $channel ".lib [file join $models cornerRES.lib] res_typ"
+    puts $channel ".lib [file join $models cornerMOShv.lib] mos_tt"
     foreach file $files {
         puts $channel ".include $file"
     }
@@ -78,6 +79,7 @@ proc passivity {cell files} {
     set init [open [file join $scratch .spiceinit] w]
     puts $init "set num_threads=1"
     puts $init "osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]"
+    puts $init "osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]"
     close $init
     set here [pwd]
     cd $scratch
@@ -145,9 +147,10 @@ test planted-indefinite-windings {the same transformer with winding capacitance 
     expr {[llength [dict get $result complaints]] > 0 || [dict get $result lowest] < -1e-6}
 } -result 1
 
-foreach cell {pq_split pq_comb} {
+# pq_comb carries the tuning switches, open with TUNE and TUNE_B at 0 V.
+foreach {cell leaves} [list pq_split {} pq_comb [list [file join $root build netlist pq_tsw.spice]]] {
     test passive-$cell "$cell alone has I - S^H S >= 0 and a positive-definite inductance matrix" -body {
-        set result [passivity $cell [list [file join $root design pq_coil.sp] \
+        set result [passivity $cell [list [file join $root design pq_coil.sp] {*}$leaves \
             [file join $root design $cell.sp]]]
         list [dict get $result complaints] [expr {[dict get $result lowest] >= -1e-6}]
     } -result {{} 1}

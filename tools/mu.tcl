@@ -23,6 +23,8 @@ namespace eval ::pq::mu {
     variable z0    50.0
     variable units {drv {0 1 2 3} ua1 {4 5 6 7} ua2 {8 9 10 11} ua3 {12 13 14 15} ua4 {16 17 18 19}}
     variable outputs {ua1 ua2 ua3 ua4}
+    # in half mode units 2 and 4 are off and their primaries shorted
+    variable half_units {drv ua1 ua3}
     variable nodes {xtop.inp xtop.inn xtop.dp xtop.dn}
     foreach unit {1 2 3 4} {
         lappend nodes xtop.g${unit}p xtop.g${unit}n xtop.xout.d${unit}p xtop.xout.d${unit}n
@@ -140,11 +142,14 @@ proc ::pq::mu::line {name run result} {
         [dict get $result cm_min] [expr {[dict get $result cm_at] / 1e9}] [dict get $result msg_db]
 }
 
-# Lowest value of one figure over the output units.
-proc ::pq::mu::lowest {figures key} {
+# Lowest value of one figure over the output units, or over the units named.
+proc ::pq::mu::lowest {figures key {names {}}} {
     variable outputs
+    if {![llength $names]} {
+        set names $outputs
+    }
     set value Inf
-    foreach name $outputs {
+    foreach name $names {
         set value [expr {min($value, [dict get $figures $name $key])}]
     }
     return $value
