@@ -389,17 +389,18 @@ module seq_tb;
         // either order; the burst takes the new HALF
         for (int i = 0; i < 6; i++) begin
             offset = 2 + $urandom % 20;
-            width  = 1 + $urandom % (28 - offset);
+            width  = (i % 3 == 2) ? 0 : 1 + $urandom % (28 - offset);
             @(posedge clk);
-            if (i % 2 == 0) begin
-                #(offset) half = !half;
+            #(offset);
+            if (i % 3 == 0) begin
+                half = !half;
                 #(width) en = 1'b1;
             end else begin
-                #(offset) en = 1'b1;
-                if (i % 4 == 1) #(width) half = !half;
-                else            half = !half;
+                en = 1'b1;
+                #(width) half = !half;
             end
-            expect_half_wake(half, $sformatf("HALF to %b in the cycle of EN, %0d ns apart", half, width));
+            expect_half_wake(half, $sformatf("HALF to %b %0d ns %s EN in its cycle", half, width,
+                                             i % 3 == 0 ? "before" : "after"));
             @(posedge clk);
             #(offset) half = !half;
             en = 1'b0;
