@@ -27,14 +27,22 @@ puts "mu at $env(SIGNOFF_CORNER): $env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $e
 # ---------------------------------------------------------------- decks
 
 # A deck from a bench file: its title line, the lines given, then the rest
-# with $ROOT set and the named includes swapped for others.
+# with $ROOT set and the named includes swapped for others. The header's
+# parameters are given again ahead of .end, because the deck's own defaults
+# (half = 0) come after the header and would otherwise hold over --at.
 proc assemble {bench lines swaps} {
-    global root
+    global root env
     set body [lassign [split [::pq::files::read_text [file join $root $bench]] "\n"] title]
     set deck [list $title {*}$lines]
+    set parameters [regexp -all -inline -line {^\.param\s.*$} [::pq::files::read_text $env(SIGNOFF_HEADER)]]
     set swapped 0
+    set ended 0
     foreach line $body {
         set line [string map [list {$ROOT} $root] $line]
+        if {[string tolower [string trim $line]] eq ".end"} {
+            lappend deck {*}$parameters
+            incr ended
+        }
         foreach {old new} $swaps {
             if {[string trim $line] eq ".include [string map [list {$ROOT} $root] $old]"} {
                 set line ".include $new"
@@ -45,6 +53,9 @@ proc assemble {bench lines swaps} {
     }
     if {$swapped != [llength $swaps] / 2} {
         fail "$bench: not every include to swap was found"
+    }
+    if {$ended != 1} {
+        fail "$bench: no single .end line ahead of which to give the parameters"
     }
     join $deck "\n"
 }
