@@ -27,22 +27,14 @@ puts "mu at $env(SIGNOFF_CORNER): $env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $e
 # ---------------------------------------------------------------- decks
 
 # A deck from a bench file: its title line, the lines given, then the rest
-# with $ROOT set and the named includes swapped for others. The header's
-# parameters are given again ahead of .end, because the deck's own defaults
-# (half = 0) come after the header and would otherwise hold over --at.
+# with $ROOT set and the named includes swapped for others.
 proc assemble {bench lines swaps} {
-    global root env
+    global root
     set body [lassign [split [::pq::files::read_text [file join $root $bench]] "\n"] title]
     set deck [list $title {*}$lines]
-    set parameters [regexp -all -inline -line {^\.param\s.*$} [::pq::files::read_text $env(SIGNOFF_HEADER)]]
     set swapped 0
-    set ended 0
     foreach line $body {
         set line [string map [list {$ROOT} $root] $line]
-        if {[string tolower [string trim $line]] eq ".end"} {
-            lappend deck {*}$parameters
-            incr ended
-        }
         foreach {old new} $swaps {
             if {[string trim $line] eq ".include [string map [list {$ROOT} $root] $old]"} {
                 set line ".include $new"
@@ -54,9 +46,6 @@ proc assemble {bench lines swaps} {
     if {$swapped != [llength $swaps] / 2} {
         fail "$bench: not every include to swap was found"
     }
-    if {$ended != 1} {
-        fail "$bench: no single .end line ahead of which to give the parameters"
-    }
     join $deck "\n"
 }
 
@@ -65,7 +54,8 @@ set schematic [file join $env(SIGNOFF_DIR) schematic]
 set half      [file join $env(SIGNOFF_DIR) half]
 file mkdir $supplied $schematic $half
 
-# The deck's mode, whatever signoff's header sets: the mu rows judge both.
+# The deck's mode, whatever signoff's header sets (make mu HALF=1 sets it):
+# the mu rows judge both modes, so both always run.
 proc mode_deck {deck mode} {
     set count [regsub -all -line {^\.param half = 0$} $deck ".param half = $mode" deck]
     if {$count != 1} {
