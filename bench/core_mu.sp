@@ -10,6 +10,7 @@ core_mu: S-parameters of the output units in place, with degeneration
 .include $ROOT/build/netlist/pq_bias.spice
 .include $ROOT/build/netlist/pq_vreg.spice
 .include $ROOT/build/netlist/pq_drv.spice
+.include $ROOT/build/netlist/pq_tsw.spice
 
 * ---------------------------------------------------------------- levels
 

@@ -634,13 +634,13 @@ C {lab_pin.sym} 860 5720 0 1 {name=l382 lab=VSS}
 T {dumps the current while off} 900 5760 0 0 0.2 0.2 {}
 T {half-power mode} -60 5870 0 0 0.4 0.4 {}
 L 4 -60 5910 2520 5910 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5980 0 0 {name=MIHn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5980 0 0 {name=MIHn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5950 0 1 {name=l601 lab=half_n}
 C {lab_pin.sym} -20 5980 0 0 {name=l602 lab=HALF_EN}
 C {lab_pin.sym} 20 6010 0 1 {name=l603 lab=VSS}
 C {lab_pin.sym} 20 5980 0 1 {name=l604 lab=VSS}
-T {mode receiver, minimum drive} 60 6020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 5980 0 0 {name=MIHp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mode receiver; it also drives MGON's gate, whose channel carries the taps' ripple, so it is four times the minimum to hold half_n within the rating above VDD} 60 6020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5980 0 0 {name=MIHp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 5950 0 1 {name=l605 lab=VDD}
 C {lab_pin.sym} 400 5980 0 0 {name=l606 lab=HALF_EN}
 C {lab_pin.sym} 440 6010 0 1 {name=l607 lab=half_n}

@@ -7,10 +7,10 @@
 * The secondaries of units 1 and 2 are stacked from RFOUT to VSS, as are those of
 * units 3 and 4, and the two strings share the load.
 .subckt pq_comb D1P D1N D2P D2N D3P D3N D4P D4N TUNE TUNE_B VDD RFOUT VSS
-X1  D1P D1N VDD RFOUT MID12 VSS pq_comb_section leg=14.8u
-X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section leg=12.4u
-X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section leg=14.8u
-X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section leg=12.4u
+X1  D1P D1N VDD RFOUT MID12 VSS pq_comb_section leg=14.8u legl=4.35u
+X2  D2P D2N VDD MID12 VSS   VSS pq_comb_section leg=12.4u legl=9.35u
+X3  D3P D3N VDD RFOUT MID34 VSS pq_comb_section leg=14.8u legl=4.35u
+X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section leg=12.4u legl=9.35u
 
 * ------------------------------------------------------------------ half-power tuning
 * TUNE closes a pq_tsw across every primary in half mode. Units 2 and 4 stay
@@ -63,7 +63,7 @@ XCH3  H3T   VSS cap_cmim w=16.3u l=16.3u m=1      ; 0.40 pF
 * halves, each half couples to the secondary with ks = k*sqrt((1+kh)/2), which
 * gives k between the whole primary and the secondary. The matrix stays positive
 * definite while 1 + kh > 2*ks^2.
-.subckt pq_comb_section P N TAP S1 S2 VSS leg=19.3u
+.subckt pq_comb_section P N TAP S1 S2 VSS leg=19.3u legl=1.37u
 .param f0 = 2.44e9
 .param q  = 12
 .param lp = 4.71n
@@ -138,8 +138,8 @@ CPS4 TAP S2  61f
 * lets H3 at Psat rise, because the drains then carry less capacitance at
 * 7.32 GHz.
 XCTP P   PC  cap_cmim w={leg} l={leg} m=1
-XRTP PC  CM  VSS rppd w=50u l=1.37u m=1 b=0        ; 8.5 ohm
+XRTP PC  CM  VSS rppd w=50u l={legl} m=1 b=0
 XCTN N   NC  cap_cmim w={leg} l={leg} m=1
-XRTN NC  CM  VSS rppd w=50u l=1.37u m=1 b=0
+XRTN NC  CM  VSS rppd w=50u l={legl} m=1 b=0
 XRCM CM  VSS VSS rppd w=10u l=1.6u m=1 b=0         ; 49 ohm, common-mode damping
 .ends pq_comb_section

@@ -24,7 +24,15 @@ C {lab_pin.sym} 820 0 0 0 {name=l6 lab=TUNE}
 C {lab_pin.sym} 860 30 0 1 {name=l7 lab=B}
 C {lab_pin.sym} 860 0 0 1 {name=l8 lab=VSS}
 T {4.9 ohm at typ, 9.4 ohm at slow; open, 0.35 pF at each terminal. The gate is driven directly: a 10 kohm gate resistor left the gate node so weakly held that the operating point met a singular matrix} 900 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CG model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 1 {name=l9 lab=TUNE}
+C {lab_pin.sym} 1260 30 0 1 {name=l10 lab=VSS}
+T {2.0 pF, holds the gate against the channel's common mode, which reached the TUNE driver in pq_bias} 1320 40 0 0 0.2 0.2 {}
 T {floating node bias} -60 290 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 840 400 0 0 {name=CB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 1 {name=l15 lab=TUNE_B}
+C {lab_pin.sym} 840 430 0 1 {name=l16 lab=VSS}
+T {2.0 pF, so that the floating nodes' common mode through RA and RB does not reach the TUNE_B driver} 900 440 0 0 0.2 0.2 {}
 L 4 -60 330 1600 330 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RA w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l11 lab=A}

@@ -16,7 +16,8 @@ finding below was worked as a concrete failing case, and none of them eased
 a limit. Findings R1 to R10 come from the first reading, C1 and C2 from the
 second, S1 to S5 from a reading of the as-built design before its core was
 drawn, T1 to T6 from a reading of the signed-off design for what no
-simulated view held, and V4 from a reading of the plan for the skews.
+simulated view held, and V1 to V5 from a reading of the plan for the
+half-power mode and the skews.
 
 2 Findings
 ==========
@@ -274,6 +275,39 @@ and the test or run that covers it.
      - The row vswr_stress: ``bench/vswr.sp`` at fast with the four loads
        (150 ohm, 30 + j40 ohm, 16.7 ohm and 30 - j40 ohm), 80 carrier
        cycles each
+   * - V1
+     - With the clamps of units 2 and 4 closed on the shared gate tap in
+       half mode, VG_OUT would fall to about 20 mV and turn units 1 and 3
+       off as well.
+     - serious
+     - Units 2 and 4 take their tap from VG_OFF, which follows VG_OUT
+       through a transmission gate in full mode and is held at VSS in half
+       mode by a clamp on VG_OFF alone; XCG of units 2 and 4 is its
+       decoupling. No clamp shorts the off units' gates.
+     - The rows psat_half (typ) and psat_half_slow (slow), and the off
+       units' peak gate voltage that psat prints (off_gate_peak_v)
+   * - V2
+     - Without a retune of units 1 and 3, half mode loses 2.6 dB in the
+       combiner and misses its Pout and PAE rows.
+     - serious
+     - Every primary carries a pq_tsw: 4.0 pF across the primaries of
+       units 2 and 4, and 0.73 pF more a drain on units 1 and 3 through
+       XCR (failure notes 8.1 and 8.2). The driver's bias steps down with
+       HALF.
+     - The rows psat_half, psat_half_slow and pae_half (the last pending,
+       failure note 8.4)
+   * - V3
+     - The open switches and the windings' capacitance shrink the tuning
+       legs, whose damping holds the output units' mu at 10 GHz.
+     - serious
+     - The primary's capacitance is budgeted in pq_comb's comments (open
+       switch and leg, 0.56 pF a drain on every unit), and each leg's
+       damping resistor grows as its capacitor shrinks, at the same
+       in-band loss: 24 ohm with 0.33 pF on units 1 and 3, 50 ohm with
+       0.23 pF on units 2 and 4 (failure note 8.6).
+     - The mu rows in both modes at every corner (mu_out_*, mu_half_*),
+       and mu at fast on Magic's finger-by-finger extraction with the
+       switches open and closed, outside CI (failure note 8.6)
    * - V4
      - A skew check outside signoff would be a judge of the project's own.
      - serious
@@ -283,3 +317,14 @@ and the test or run that covers it.
        other extreme, and logs both library lines of each deck.
      - The rows skew_tap, skew_stress, skew_psat and skew_pae, and
        ``tests/skew.test``
+   * - V5
+     - The half-power rows would take CI past its CPU and wall-time
+       budget.
+     - serious
+     - Each half-mode row runs at the corners that bound it: psat at typ,
+       slow and fast, kick at fast and cold, the model at typ and slow
+       without a half-mode rerun of its fault. The mu bench runs its
+       half-mode deck beside its other two, and the wake bench runs the
+       half-mode wake-up at slow beside the full-mode run, so that neither
+       waits for the end of signoff's queue.
+     - The wall and CPU time that ``.ci/run`` prints

@@ -707,3 +707,88 @@ runs at typ, slow and fast, all by ``signoff sim`` on copies of commit
 9e7a543 with pq_split's parameters changed; the full-drive figures by psat
 runs at typ and slow on the same commit with the carrier moved. Every
 figure here is in the view "extracted core".
+
+8 Half-power mode
+=================
+
+8.1 Drain load and loss with two units off
+------------------------------------------
+
+An AC run of pq_comb alone at typ, with current sources and 0.4 pF at each
+drain, gave a drain load of 142.5 ohm and a combiner loss of 1.24 dB in
+full mode. With units 2 and 4 off, their primaries closed by a series
+capacitance and resistance, units 1 and 3 see 277 ohm, and the loss rises
+to 2.5 dB, so Psat falls by about 7 dB at the same drain swing. A larger
+closing capacitance loses less (2.55 dB at 2.1 pF, 2.37 dB at 5 pF, with
+5 ohm), and the switch's resistance costs little (0.1 dB from 5 to
+10 ohm). Extra capacitance on the drains of units 1 and 3 only moves their
+susceptance. A switched capacitance at RFOUT in half mode lowered the loss
+further (2.32 dB and 0.7 dB more power with 0.6 pF), but its switch would
+see RFOUT's swing of about 2 V at fast, which takes its floating node below
+VSS with VDD as the only bias, so it was not used. Shown by ngspice AC runs
+of pq_comb with ideal switches, outside signoff.
+
+8.2 Retuning units 1 and 3
+--------------------------
+
+In transient runs the retune of units 1 and 3 matters far more than its
+susceptance suggests. With the series capacitance XCR from each of their
+drains to their closed switch, psat at typ in half mode gave 8.77 dBm and
+11.9 % with none, 10.05 dBm and 18.1 % with 0.49 pF, 10.33 dBm and 18.7 %
+with 0.73 pF, 10.15 dBm and 16.2 % with 1.0 pF, and 9.12 dBm and 11.5 %
+with 1.35 pF, so XCR is 0.73 pF. Shown by psat runs at typ on copies of
+the deck with XCR changed (extracted core, before note 8.4's driver step
+was set).
+
+8.3 Operating point of the tuning switches
+------------------------------------------
+
+The nodes between XCR and the switches of units 1 and 3 had no DC path,
+and the operating point failed with a singular matrix; XRR now holds each
+at VSS through 20 kohm. The switch's gate was first fed through 10 kohm of
+rppd, so that it would follow the channel's common mode. With that the
+operating point met a singular matrix at the switch's internal gate node
+in some decks (mu at fast, psat at typ in full mode), which gmin stepping
+then resolved, and the mu bench refuses such a run. The same decks with
+the gate on TUNE directly, or with an ideal 10 kohm, gave none. The gate is
+now driven directly, and the switch stays off in full mode, because its
+gate is at VSS and its channel at VDD or above. Shown by operating-point
+runs of the mu deck at fast and by psat at typ.
+
+8.4 Efficiency in half mode
+---------------------------
+
+PAE at full drive in half mode is 18.6 % at typ against the 20 % row. At
+0 dBm in, the driver biases itself to about 20 mA whatever its idle bias,
+and about half of its power drives the interstage windings and gates of
+units 2 and 4; the output stage loses 2.5 dB in the combiner (note 8.1).
+Four attempts, each by psat at typ in half mode on the extracted core:
+
+- The driver's idle bias stepped down: with ideal switches and the bias
+  mirror's current scaled, 10.12 dBm and 16.0 % with no step, 10.04 dBm
+  and 16.7 % at 0.5, 9.99 dBm and 17.0 % at 0.33, 9.87 dBm and 17.6 % at
+  0.1, and 6.44 dBm and 11.6 % at 0.01. With pq_tsw and XCR, the replica
+  branch MRH of 2, 8, 12, 24 and 48 um gave 18.6, 18.7, 18.7, 18.8 and
+  18.7 %.
+- The driver's tap lowered with VREF to 0.8 of its value: 9.57 dBm and
+  18.0 %, and 9.74 dBm and 18.2 % with a smaller driver step.
+- The output units' bias lowered to 0.8 and 0.65 of its current: 18.5 %
+  and 18.4 %.
+- The switch's capacitors raised from 6 to 8 pF a side: 19.1 % against
+  18.7 % (kept).
+
+The best, 19.1 % with MRH of 8 um, took the driver past its rating (note
+8.5), so MRH is 2 um and PAE 18.6 %. The row is pending with its best
+figure.
+
+8.5 Driver gate-drain voltage in half mode
+------------------------------------------
+
+With the driver's bias stepped down, its |Vgd| passed the lv rating in
+the psat bench's power-down from Psat: about five carrier cycles after
+every enable drops, VG_DRV has fallen while the drains still swing to
+1.22 V. The stress margin in half mode was -0.057 V at typ and -0.040 V at
+fast with MRH of 24 um, -0.024 V and -0.009 V with 8 um, and 0.014 V and
+0.025 V with 2 um, which is kept; the driver then idles at 8.7 mA against
+13.0 mA in full mode. Shown by psat at typ and fast in half mode
+(``signoff sim``, extracted core).
