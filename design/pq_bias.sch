@@ -645,23 +645,23 @@ C {lab_pin.sym} 440 5950 0 1 {name=l605 lab=VDD}
 C {lab_pin.sym} 400 5980 0 0 {name=l606 lab=HALF_EN}
 C {lab_pin.sym} 440 6010 0 1 {name=l607 lab=half_n}
 C {lab_pin.sym} 440 5980 0 1 {name=l608 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 5980 0 0 {name=MHOn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5980 0 0 {name=MHOn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 5950 0 1 {name=l609 lab=half_on}
 C {lab_pin.sym} 820 5980 0 0 {name=l610 lab=half_n}
 C {lab_pin.sym} 860 6010 0 1 {name=l611 lab=VSS}
 C {lab_pin.sym} 860 5980 0 1 {name=l612 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5980 0 0 {name=MHOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5980 0 0 {name=MHOp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 5950 0 1 {name=l613 lab=VDD}
 C {lab_pin.sym} 1240 5980 0 0 {name=l614 lab=half_n}
 C {lab_pin.sym} 1280 6010 0 1 {name=l615 lab=half_on}
 C {lab_pin.sym} 1280 5980 0 1 {name=l616 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5980 0 0 {name=MTIn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5980 0 0 {name=MTIn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 5950 0 1 {name=l617 lab=tune_n}
 C {lab_pin.sym} 1660 5980 0 0 {name=l618 lab=half_on}
 C {lab_pin.sym} 1700 6010 0 1 {name=l619 lab=VSS}
 C {lab_pin.sym} 1700 5980 0 1 {name=l620 lab=VSS}
-T {switch gate drivers} 1740 6020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5980 0 0 {name=MTIp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch gate drivers, wide enough that the switches' ripple on TUNE and TUNE_B stays off half_on and tune_n} 1740 6020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5980 0 0 {name=MTIp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 5950 0 1 {name=l621 lab=VDD}
 C {lab_pin.sym} 2080 5980 0 0 {name=l622 lab=half_on}
 C {lab_pin.sym} 2120 6010 0 1 {name=l623 lab=tune_n}
@@ -677,13 +677,13 @@ C {lab_pin.sym} 440 6210 0 1 {name=l629 lab=VDD}
 C {lab_pin.sym} 400 6240 0 0 {name=l630 lab=tune_n}
 C {lab_pin.sym} 440 6270 0 1 {name=l631 lab=TUNE}
 C {lab_pin.sym} 440 6240 0 1 {name=l632 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 6240 0 0 {name=MTBn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 6240 0 0 {name=MTBn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 6210 0 1 {name=l633 lab=TUNE_B}
 C {lab_pin.sym} 820 6240 0 0 {name=l634 lab=half_on}
 C {lab_pin.sym} 860 6270 0 1 {name=l635 lab=VSS}
 C {lab_pin.sym} 860 6240 0 1 {name=l636 lab=VSS}
 T {floating-node bias through about 10 kohm, no DC load} 900 6280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 6240 0 0 {name=MTBp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 6240 0 0 {name=MTBp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 6210 0 1 {name=l637 lab=VDD}
 C {lab_pin.sym} 1240 6240 0 0 {name=l638 lab=half_on}
 C {lab_pin.sym} 1280 6270 0 1 {name=l639 lab=TUNE_B}
