@@ -58,9 +58,10 @@ $(error the IHP SG13G2 kit is not at $(PDK_ROOT)/ihp-sg13g2 (no libs.tech/ngspic
 endif
 endif
 
-# One --at a condition: signoff reads a comma as a sweep. HALF=0 is the
-# full-power mode, which needs no --at.
-AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)) $(if $(filter 1,$(HALF)),half=1))
+# One --at a condition: signoff reads a comma as a sweep. Without HALF a
+# bench runs the modes that its rows ask for at the corner, and HALF=0 or 1
+# runs that mode alone.
+AT    := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)) $(if $(HALF),half=$(HALF)))
 ATARG := $(foreach condition,$(AT),--at $(condition))
 
 .PHONY: all build setup netlists sequencer cells folded mu wake pout gain psat pdown vreg kick layout model layout-plot model-params plots test clean
@@ -146,10 +147,10 @@ layout-plot: build
 
 # Both modes at typ, one after the other: the full-power run gives every
 # shared parameter, and the half-power run adds its own half_ set.
-MODEL_TYP      := $(RUNS)/model-params/spec/model/typ
+MODEL_TYP      := $(RUNS)/model-params/spec/model/typ_half_0.0
 MODEL_TYP_HALF := $(RUNS)/model-params-half/spec/model/typ_half_1.0
 model-params: build
-	signoff sim $(CONFIG) model --corner typ --out $(RUNS)/model-params
+	signoff sim $(CONFIG) model --corner typ --at half=0 --out $(RUNS)/model-params
 	signoff sim $(CONFIG) model --corner typ --at half=1 --out $(RUNS)/model-params-half
 	@half=$$(grep '^half_' $(MODEL_TYP_HALF)/pq_model.params) || \
 	  { echo "model-params: the half-power run wrote no half_ parameters"; exit 1; }; \

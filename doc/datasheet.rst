@@ -1207,7 +1207,15 @@ holds both stages' Rapp curves, the quiescent currents of the bias, the
 driver and the output stage, and the supply current's quadratic, because
 the driver's bias steps down and only units 1 and 3 are on. The VDD of the
 fit, the power-down current and the enables' delays and time constants are
-shared by both modes. ``make model HALF=1`` runs the model bench with
+shared by both modes. In the half-power block runs at typ on commit
+9a6de14, the driver's feed and the output stage settled with time
+constants of 9.9 and 1.8 ns, against 10.5 and 3.5 ns in the full-power
+mode, which is well inside the 31.25 ns between the steps. The supply
+current at BIAS_EN, on which the bias step is followed, carries a spike of
+about 5 mA in that mode, which rings with the supply's 1 nH and the
+macro's decoupling for about 30 ns. Its 10 % and 63 % crossings give a time
+constant of 0.3 ns, which does not describe the bias mirror, so the
+full-power fit's settling is kept. ``make model HALF=1`` runs the model bench with
 HALF_EN held high in its three block runs, fits the half-power set and
 sweeps the model with HALF_EN high. In that mode the driver's gate
 amplitude is the mean over units 1 and 3, and the output-stage run drives
@@ -1271,31 +1279,29 @@ full-power mode.
 
 An off unit whose primary keeps its normal tuning resonates near 2.44 GHz,
 which leaves its secondary nearly open and breaks its string. Each
-combiner primary therefore carries a tuning switch (pq_tsw), a capacitor
-behind an sg13_hv switch, which closes in the half-power mode. On units 2
-and 4 it adds enough capacitance to turn their secondaries into a near
-short, and on units 1 and 3 it retunes the drains for their doubled load.
-In the full-power mode every switch is open, and its capacitance is part
-of the primary's tuning. The gates of units 2 and 4 still receive the
+combiner primary therefore carries a tuning switch (pq_tsw, an sg13_hv
+switch with its capacitors), and TUNE closes all four in the half-power
+mode. Across the primaries of units 2 and 4 the switch places 4.0 pF, which
+turns their secondaries into a near short. On units 1 and 3 it connects
+0.73 pF more to each drain, which retunes them for their doubled load. In
+the full-power mode every switch is open, and its capacitance is part of
+the primary's tuning. The gates of units 2 and 4 still receive the
 interstage drive, so they have their own interstage tap (VG_OFF), which
 pq_bias holds at VSS in the half-power mode and ties to VG_OUT otherwise.
-The driver's bias steps down in the half-power mode, because the input
-power and the driver's current weigh more against the output stage's
-smaller current.
+The driver's bias steps down in the half-power mode, so that it idles at
+8.7 mA instead of 13.0 mA at typ, because the input power and the driver's
+current weigh more against the output stage's smaller current.
 
 pq_seq samples HALF where BIAS_EN rises from power-down, and holds the
 mode on HALF_EN until every stage is off again, so the mode never changes
 while a stage is on. The tuning switches close with BIAS_EN, ahead of
 PA_EN.
 
-The figures of this section are preliminary and are to be refreshed. They
-come from ``make pout`` on commit a37da64 in the full-power mode, and from
-``make pout HALF=1`` and ``make model HALF=1`` on commit 6506932, whose
-half-power mode has the VG_OFF tap and the driver's step but neither the
-tuning switches nor the half-power tuning of the output stage, all in the
-view "extracted core". Each run folder is under build/signoff/runs/. The figures
-of the input-power sweep at typ in both modes are given in the following
-table.
+The figures of this section are preliminary and are to be refreshed from
+the CI run. They come from ``make pout``, ``make pout HALF=1`` and ``make
+model HALF=1`` on commit 9a6de14, in the view "extracted core", and each
+run folder is under build/signoff/runs/. The figures of the input-power
+sweep at typ in both modes are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1306,50 +1312,65 @@ table.
      - Half power
      - Run
    * - Small-signal gain at -30 dBm (dB)
-     - 21.05
-     - 12.74
+     - 20.93
+     - 19.43
      - pout-typ, pout-typ-half1
    * - Output P1dB (dBm)
-     - 12.45
-     - 8.16
+     - 12.14
+     - 6.17
      - pout-typ, pout-typ-half1
    * - Pout at 0 dBm, full drive (dBm)
-     - 14.84
-     - 9.00
+     - 14.64
+     - 10.38
      - pout-typ, pout-typ-half1
    * - PAE at 0 dBm (%)
-     - 28.5
-     - 11.0
+     - 27.3
+     - 17.4
      - pout-typ, pout-typ-half1
    * - Supply current at 0 dBm (mA)
-     - 86.2
-     - 52.6
+     - 85.9
+     - 47.5
+     - pout-typ, pout-typ-half1
+   * - Psat, largest Pout of the sweep (dBm)
+     - 14.98
+     - 10.59
+     - pout-typ, pout-typ-half1
+   * - Largest PAE of the sweep (%)
+     - 27.3
+     - 18.3
+     - pout-typ, pout-typ-half1
+   * - Supply current at -30 dBm (mA)
+     - 30.4
+     - 18.8
      - pout-typ, pout-typ-half1
    * - Supply current at 8 dBm output (mA)
-     - 46.3
-     - 46.0
+     - 46.8
+     - 33.7
      - pout-typ, pout-typ-half1
    * - PAE at 8 dBm output (%)
-     - 11.3
-     - 10.7
+     - 11.2
+     - 15.4
      - pout-typ, pout-typ-half1
 
-The supply current and PAE at 8 dBm output are interpolated between the
-two steps of the sweep whose Pout lies on either side of 8 dBm.
+At 8 dBm output the half-power mode draws 13.1 mA (28 %) less than the
+full-power mode at typ. The supply current and PAE at 8 dBm output are
+interpolated between the two steps of the sweep whose Pout lies on either
+side of 8 dBm. The half-power mode compresses more gradually, and its P1dB
+lies 4.2 dB below its Pout at full drive, against 2.5 dB in the full-power
+mode.
 
 .. figure:: pout_half.png
    :width: 90 %
 
    Pout and PAE (above) and supply current (below) against available input
    power at 2.44 GHz at typ, in the full-power and half-power modes, in the
-   view "extracted core". Made by ``make pout`` on commit a37da64 and
-   ``make pout HALF=1`` on commit 6506932, with the preliminary half-power
-   mode. The plot is
-   generated by ``make plots`` with doc/plots/pout_half.gp.
+   view "extracted core". Made by ``make pout`` and ``make pout HALF=1`` on
+   commit 9a6de14. The plot is generated by ``make plots`` with
+   doc/plots/pout_half.gp.
 
 The model's half-power set (section 10) is fitted and compared with the
-transistors by ``make model HALF=1`` at typ and slow. Its figures are given
-in the following table.
+transistors by ``make model HALF=1``, whose figures at typ and slow are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1360,17 +1381,14 @@ in the following table.
      - slow
      - Run
    * - Largest difference of the model's Pout from the transistors' (dB)
-     - 0.543
-     - 0.510
+     - 0.315
+     - 0.363
      - model-typ-half1, model-slow-half1
    * - Largest Pout of the chain sweep, at 0 dBm (dBm)
-     - 9.00
-     - 7.24
+     - 10.38
+     - 8.92
      - model-typ-half1, model-slow-half1
 
-In these runs the model reads high at every input power, most at -12 dBm,
-where the chain's output stage gives 0.4 dB less Pout for its gate
-amplitude than the output-stage run. With its primaries not yet closed, an
-off unit couples its gate drive to the output, and the output-stage run
-drives units 2 and 4 with the full gate amplitude where the chain gives them
-about 0.82 of it.
+As in the full-power mode, the model reads high at most input powers, most
+at -12 dBm, where the chain's output stage gives about 0.3 dB less Pout for
+its gate amplitude than the output-stage run.
