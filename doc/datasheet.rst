@@ -139,7 +139,8 @@ below). Every row of both configurations is met but the stretch goal on
 PAE. The limits are the specification's rows, and a row that the
 specification sets at one corner only has no figure at the others. The
 rows of the sequencer and its flow are given in section 9, and the model's
-in section 10.
+in section 10. The half-power mode's rows are not in this CI run, and its
+preliminary figures are given in section 12.
 
 The results of the macro's configuration are given in the following table.
 
@@ -1122,11 +1123,12 @@ Rapp curve's parameters from synthetic data and show that a factor of 2 in
 the gain data moves the fitted gain by 6.02 dB. The model reads high at every
 input power, by 0.13 to 0.34 dB, most at -4 dBm, where the class-AB output
 stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
-cannot follow. The fitted smoothness of the output stage is 6.0, so the
-model's output stage is close to a hard limiter. The sweep at typ from
-``make model-params`` on commit 9e7a543 (the same design as this
-datasheet's CI run) is given in the following table, in the view
-"extracted core".
+cannot follow. The fitted smoothness of the output stage is 5.7 at typ, so
+the model's output stage is close to a hard limiter. The sweep at typ from
+``make model-params`` on commit 9a6de14, whose full-power mode has every
+tuning switch open (section 12), is given in the following table, in the
+view "extracted core". Its largest difference is 0.384 dB, at -4 dBm. This
+sweep is to be refreshed with the section's CI figures.
 
 .. list-table::
    :header-rows: 1
@@ -1142,63 +1144,63 @@ datasheet's CI run) is given in the following table, in the view
    * - -20
      - 0.231
      - 0.234
-     - 1.01
-     - 1.27
+     - 0.88
+     - 1.14
      - 33.5
      - 35.5
    * - -12
-     - 0.583
-     - 0.574
-     - 8.77
-     - 9.05
-     - 49.1
-     - 49.2
+     - 0.581
+     - 0.573
+     - 8.61
+     - 8.92
+     - 49.0
+     - 49.3
    * - -8
-     - 0.844
-     - 0.843
-     - 12.14
-     - 12.37
-     - 64.3
-     - 65.1
+     - 0.841
+     - 0.840
+     - 11.96
+     - 12.24
+     - 64.2
+     - 65.3
    * - -6
-     - 0.969
-     - 0.977
-     - 13.31
-     - 13.60
-     - 71.8
-     - 74.2
+     - 0.964
+     - 0.973
+     - 13.11
+     - 13.45
+     - 71.6
+     - 74.3
    * - -4
-     - 1.071
-     - 1.086
-     - 14.04
-     - 14.38
-     - 77.8
+     - 1.065
+     - 1.080
+     - 13.84
+     - 14.22
+     - 77.5
      - 81.4
    * - -2
-     - 1.155
-     - 1.161
-     - 14.51
-     - 14.78
-     - 82.3
+     - 1.147
+     - 1.154
+     - 14.31
+     - 14.62
+     - 82.0
      - 85.5
    * - -1
-     - 1.190
-     - 1.187
-     - 14.69
-     - 14.89
-     - 84.4
-     - 86.6
+     - 1.183
+     - 1.179
+     - 14.49
+     - 14.72
+     - 84.0
+     - 86.7
    * - 0
-     - 1.222
-     - 1.206
-     - 14.83
-     - 14.96
-     - 86.2
+     - 1.213
+     - 1.198
+     - 14.64
+     - 14.79
+     - 85.8
      - 87.4
 
-The fitted time constants at typ are 19.4 ns for the bias, 10.4 ns for the
-driver's feed and 3.7 ns for the output stage, with delays of 0.7, 1.4 and
-0.8 ns. ``make model CORNER=X`` runs the model bench at one corner and
+The fitted time constants at typ are 19.4 ns for the bias, 10.5 ns for the
+driver's feed and 3.5 ns for the output stage, with delays of 0.7, 1.4 and
+0.7 ns. ``make model CORNER=X`` runs the model bench at one corner and
 prints the fitted parameters and both figures.
 
 In the half-power mode (section 12) pq_model follows a second set of
