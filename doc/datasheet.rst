@@ -1209,15 +1209,7 @@ holds both stages' Rapp curves, the quiescent currents of the bias, the
 driver and the output stage, and the supply current's quadratic, because
 the driver's bias steps down and only units 1 and 3 are on. The VDD of the
 fit, the power-down current and the enables' delays and time constants are
-shared by both modes. In the half-power block runs at typ on commit
-9a6de14, the driver's feed and the output stage settled with time
-constants of 9.9 and 1.8 ns, against 10.5 and 3.5 ns in the full-power
-mode, which is well inside the 31.25 ns between the steps. The supply
-current at BIAS_EN, on which the bias step is followed, carries a spike of
-about 5 mA in that mode, which rings with the supply's 1 nH and the
-macro's decoupling for about 30 ns. Its 10 % and 63 % crossings give a time
-constant of 0.3 ns, which does not describe the bias mirror, so the
-full-power fit's settling is kept. ``make model HALF=1`` runs the model bench with
+shared by both modes. ``make model HALF=1`` runs the model bench with
 HALF_EN held high in its three block runs, fits the half-power set and
 sweeps the model with HALF_EN high. In that mode the driver's gate
 amplitude is the mean over units 1 and 3, and the output-stage run drives
@@ -1227,6 +1219,16 @@ HALF_EN is high and the file has no half-power set. The parameters of both
 modes at typ are kept in model/pq_model_typ.params for the sequencer's
 testbench, which runs bursts in both modes. ``make model-params`` writes
 that file from one model run in each mode at typ.
+
+The settling is shared because the half-power block runs do not call for
+a set of its own. At typ on commit 9a6de14 they gave the driver's feed and
+the output stage time constants of 9.9 and 1.8 ns, against 10.5 and 3.5 ns
+in the full-power mode, both well inside the 31.25 ns between the steps.
+The bias step is followed on the supply current, which in the half-power
+mode carries a spike of about 5 mA at BIAS_EN that rings with the supply's
+1 nH and the macro's decoupling for about 30 ns. Its 10 % and 63 %
+crossings give a time constant of 0.3 ns, which does not describe the bias
+mirror, so the full-power fit's 19.4 ns is kept.
 
 A planted fault reverses one output unit's interstage secondary. The chain
 sweep sees the cancelled unit, while the output-stage run, whose gates are

@@ -124,10 +124,12 @@ the same `setup.sh`):
 
 The user runs take CORNER (typ, slow, cold or fast; typ by default), and
 the simulated ones also TEMP, VDD and HALF. HALF=1 runs the half-power
-mode, and HALF=0, the default, the full-power mode. Each keeps its run
-folder under `build/signoff/runs/`, named after the target and its
-conditions (for example `pout-typ-half1` for `make pout HALF=1`), and ends
-as listed in the following table.
+mode alone and HALF=0 the full-power mode alone. Without HALF, a bench runs
+the full-power mode and also the half-power mode where its rows ask for it
+at that corner (`make psat` and `make model` at typ, for example), and
+prints both. Each run keeps its folder under `build/signoff/runs/`, named
+after the target and its conditions (for example `pout-typ-half1` for
+`make pout HALF=1`), and ends as listed in the following table.
 
 | Target | Run | Printed at the end |
 |---|---|---|
