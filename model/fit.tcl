@@ -13,8 +13,8 @@ namespace eval ::pq::fit {
     variable load_ohm        50.0
     variable norm            8.0
 
-    # Parameters that the half-power mode has of its own, under a half_
-    # prefix; the supply, power-down current and settling are shared.
+    # Parameters that the half-power mode has of its own, each under a
+    # half_ prefix. The supply, power-down current and settling are shared.
     variable moded {
         drv_gain drv_sat drv_smooth out_gain out_sat out_smooth
         idd_bias idd_drv idd_pa idd_c1 idd_c2

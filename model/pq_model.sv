@@ -32,19 +32,19 @@ module pq_model (
 
     // names in the parameter file, in the order of values
     string NAMES [COUNT] = '{
-        "vdd_fit",    "idd_off",
-        "bias_delay", "bias_tau",   "drv_delay",  "drv_tau",    "pa_delay", "pa_tau",
-        "drv_gain",        "drv_sat",      "drv_smooth",
-        "out_gain",        "out_sat",      "out_smooth",
-        "idd_bias",        "idd_drv",      "idd_pa",       "idd_c1",      "idd_c2",
-        "half_drv_gain",   "half_drv_sat", "half_drv_smooth",
-        "half_out_gain",   "half_out_sat", "half_out_smooth",
-        "half_idd_bias",   "half_idd_drv", "half_idd_pa",  "half_idd_c1", "half_idd_c2"
+        "vdd_fit",       "idd_off",
+        "bias_delay",    "bias_tau",     "drv_delay",       "drv_tau",     "pa_delay", "pa_tau",
+        "drv_gain",      "drv_sat",      "drv_smooth",
+        "out_gain",      "out_sat",      "out_smooth",
+        "idd_bias",      "idd_drv",      "idd_pa",          "idd_c1",      "idd_c2",
+        "half_drv_gain", "half_drv_sat", "half_drv_smooth",
+        "half_out_gain", "half_out_sat", "half_out_smooth",
+        "half_idd_bias", "half_idd_drv", "half_idd_pa",     "half_idd_c1", "half_idd_c2"
     };
-    real values [COUNT];
-    bit  [COUNT-1:0] found;
-    bit  loaded = 1'b0;
-    bit  mode_loaded [2];
+    real   values [COUNT];
+    bit    [COUNT-1:0] found;
+    bit    loaded = 1'b0;
+    bit    mode_loaded [2];
     string path;
 
     real vdd_fit, idd_off;
