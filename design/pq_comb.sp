@@ -26,15 +26,21 @@ X4  D4P D4N VDD MID34 VSS   VSS pq_comb_section leg=12.4u legl=9.35u
 *   tuning leg      0.33 pF          0.23 pF
 *
 * The devices' and the windings' own capacitance are alike on all four.
-* XRR gives the nodes between XCR and the switch their DC level.
+* XRD damps the closed retune path above the band, where it held the units'
+* mu_dm at 10 GHz in half mode (failure note 8.6). XRR gives the nodes
+* between XCR and the switch their DC level.
 XS1   R1P R1N TUNE TUNE_B VSS pq_tsw
-XCR1P D1P R1P cap_cmim w=22u l=22u m=1            ; 0.73 pF
-XCR1N D1N R1N cap_cmim w=22u l=22u m=1
+XRD1P D1P Q1P VSS rppd w=100u l=0.9u m=1 b=0     ; 3 ohm
+XCR1P Q1P R1P cap_cmim w=22u l=22u m=1            ; 0.73 pF
+XRD1N D1N Q1N VSS rppd w=100u l=0.9u m=1 b=0
+XCR1N Q1N R1N cap_cmim w=22u l=22u m=1
 XRR1P R1P VSS VSS rppd w=1u l=66u m=1 b=0          ; 20 kohm
 XRR1N R1N VSS VSS rppd w=1u l=66u m=1 b=0
 XS3   R3P R3N TUNE TUNE_B VSS pq_tsw
-XCR3P D3P R3P cap_cmim w=22u l=22u m=1
-XCR3N D3N R3N cap_cmim w=22u l=22u m=1
+XRD3P D3P Q3P VSS rppd w=100u l=0.9u m=1 b=0
+XCR3P Q3P R3P cap_cmim w=22u l=22u m=1
+XRD3N D3N Q3N VSS rppd w=100u l=0.9u m=1 b=0
+XCR3N Q3N R3N cap_cmim w=22u l=22u m=1
 XRR3P R3P VSS VSS rppd w=1u l=66u m=1 b=0
 XRR3N R3N VSS VSS rppd w=1u l=66u m=1 b=0
 XS2   D2P D2N TUNE TUNE_B VSS pq_tsw

@@ -302,9 +302,10 @@ and the test or run that covers it.
      - serious
      - The primary's capacitance is budgeted in pq_comb's comments (open
        switch and leg, 0.56 pF a drain on every unit), and each leg's
-       damping resistor grows as its capacitor shrinks, at the same
+       damping resistor grows as its capacitor shrinks, at nearly the same
        in-band loss: 24 ohm with 0.33 pF on units 1 and 3, 50 ohm with
-       0.23 pF on units 2 and 4 (failure note 8.6).
+       0.23 pF on units 2 and 4. 3 ohm in series with the retune path of
+       units 1 and 3 damps it in half mode (failure note 8.6).
      - The mu rows in both modes at every corner (mu_out_*, mu_half_*),
        and mu at fast on Magic's finger-by-finger extraction with the
        switches open and closed, outside CI (failure note 8.6)

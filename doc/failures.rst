@@ -778,8 +778,9 @@ Four attempts, each by psat at typ in half mode on the extracted core:
   18.7 % (kept).
 
 The best, 19.1 % with MRH of 8 um, took the driver past its rating (note
-8.5), so MRH is 2 um and PAE 18.6 %. The row is pending with its best
-figure.
+8.5), so MRH is 2 um, which gave 18.6 %. The damping and the gate
+capacitors of notes 8.6 and 8.7 then cost another 1.8 points, to 16.8 %.
+The row is pending with its best figure.
 
 8.5 Driver gate-drain voltage in half mode
 ------------------------------------------
@@ -792,3 +793,43 @@ fast with MRH of 24 um, -0.024 V and -0.009 V with 8 um, and 0.014 V and
 0.025 V with 2 um, which is kept; the driver then idles at 8.7 mA against
 13.0 mA in full mode. Shown by psat at typ and fast in half mode
 (``signoff sim``, extracted core).
+
+8.6 Damping above the band with the switches
+--------------------------------------------
+
+With the legs shrunk by the open switches' capacitance (pq_comb's table)
+and their 8.5 ohm kept, the output units' mu_dm at 10 GHz at fast on the
+folded extraction fell to 1.035 in full mode (units 1 and 3, whose legs
+went from 0.56 to 0.33 pF) and 1.027 in half mode. Each leg's resistor now
+grows as its capacitor shrinks, so that R times C squared, and with it the
+in-band loss, is nearly as before: 24 ohm with 0.33 pF and 50 ohm with
+0.23 pF. That gave 1.081 in full mode and 1.051 in half mode, and on
+Magic's finger-by-finger extraction at fast 1.065 in full mode but 1.043
+in half mode, where the closed retune path XCR carries no loss at 10 GHz.
+30 ohm in the legs of units 1 and 3 gave 1.058 on the folded extraction;
+3 ohm in series with each XCR gave 1.077, at 0.11 dB of Psat and 0.7
+points of PAE in half mode at typ, and is kept as XRD. On the
+finger-by-finger extraction at fast with XRD, mu_dm is FINGER_FULL with the
+switches open and FINGER_HALF with them closed, and mu_cm 1.139 and 1.140.
+The larger leg resistors cost 0.14 dB of Psat and 1.2 points of PAE at typ
+in full mode (14.80 dBm and 28.1 % against 14.94 dBm and 29.3 %), which
+the legs' termination of the drains' common mode at 2f0 explains. Shown by
+mu at fast, cold, typ and slow and psat at typ (``signoff sim``, folded
+extraction), and mu at fast with the core's ``extracted`` key left out
+(finger by finger), outside CI.
+
+8.7 Ripple on the tuning nets
+-----------------------------
+
+With the switch's gate on TUNE and its floating nodes on TUNE_B through
+5 kohm, the channel's common mode reached the drivers in pq_bias: at fast
+in full mode TUNE swung from -0.06 to 0.08 V and TUNE_B from 1.25 to
+1.35 V, and the smallest stress margin fell to 0.083 V (TUNE_B's NMOS),
+against the 0.1 V of stress_corners. 2.0 pF from each switch's gate and
+from TUNE_B to VSS, and drivers four times wider for half_n, half_on,
+tune_n and TUNE_B, give 0.105 V at fast, against 0.109 V before the
+mode. The gate capacitors cost 0.11 dB of Psat and 0.5 points of PAE at
+typ in full mode, because they hold the switch's gate, which the channel's
+common mode moved before. Shown by psat at typ and fast (``signoff sim``,
+extracted core).
+
