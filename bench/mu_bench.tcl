@@ -61,6 +61,19 @@ proc mode_deck {deck mode} {
     if {$count != 1} {
         fail "bench/mu.sp: no single .param half = 0 line"
     }
+    # The half-mode rows judge the driver and units 1 and 3 with their
+    # coils, so that deck drives only their ports and leaves out the sweeps
+    # with the sources tied.
+    if {$mode} {
+        if {![regsub {\nalter rtie1 = 1m\n.*?\nforeach port [^\n]*\n.*?\nend\n} $deck "\n" deck]} {
+            fail "bench/mu.sp: no tied-source sweeps to leave out of the half-mode deck"
+        }
+        set ports [lsort -integer [concat {*}[lmap name $::pq::mu::half_units {dict get $::pq::mu::units $name}]]]
+        set ports [lmap port $ports {expr {$port + 1}}]
+        if {[regsub -all -line {^foreach port( [0-9]+)+$} $deck "foreach port $ports" deck] != 1} {
+            fail "bench/mu.sp: no single port loop for the half-mode deck"
+        }
+    }
     return $deck
 }
 

@@ -16,8 +16,9 @@ psat: full drive at 2.44 GHz, then every enable dropped with the carrier on
 .param half    = 0
 
 * reltol 1e-3 gave the same Pout, PAE and current as 1e-4 within 0.01 dB
-* and 0.05 % in a 60-cycle run, in half the time.
-.option reltol=1e-3
+* and 0.05 % in a 60-cycle run, in half the time. KLU gave the same figures
+* to the last printed digit at typ in both modes, in less time.
+.option reltol=1e-3 klu
 
 * ---------------------------------------------------------------- supply
 

@@ -14,7 +14,7 @@ vswr: full drive at 2.44 GHz into a VSWR 3:1 load at one phase, device stress
 .param amp     = {sqrt(0.2 * 10**(pin_dbm / 10))}
 .param half    = 0
 
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 * ---------------------------------------------------------------- supply
 
