@@ -161,7 +161,7 @@ fit in both power modes that the sequencer's testbench reads. The datasheet is d
 | design/ | xschem leaves (pq_bias, pq_vreg, pq_drv, pq_ua, pq_core) and SPICE levels (pq_coil, pq_split, pq_comb, pq_out, pq_top) |
 | rtl/ | pq_seq, the wake-up sequencer |
 | flow/ | the script that takes pq_seq through the kit's OpenROAD flow, and the writer of the routed netlist in kit cells for ngspice |
-| model/ | pq_model, the real-number model; its fit; the typical corner's parameters |
+| model/ | pq_model, the real-number model; its fit; the typical corner's parameters in both power modes |
 | bench/ | ngspice benches for the sign-off rows and the user runs, the command benches and post scripts beside their decks, the run printer, and the sequencer's testbench |
 | layout/ | the Magic script of the output-stage core, the folding of its extraction, and its plot |
 | tools/ | measurement code in Tcl packages: Touchstone, mixed modes, Edwards mu, envelope, harmonics, stress, passivity, ring-down, raw files, netlists |
