@@ -1123,11 +1123,11 @@ Rapp curve's parameters from synthetic data and show that a factor of 2 in
 the gain data moves the fitted gain by 6.02 dB. The model reads high at every
 input power, by 0.13 to 0.34 dB, most at -4 dBm, where the class-AB output
 stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
-cannot follow. The fitted smoothness of the output stage is 5.7 at typ, so
+cannot follow. The fitted smoothness of the output stage is 5.8 at typ, so
 the model's output stage is close to a hard limiter. The sweep at typ from
-``make model-params`` on commit 9a6de14, whose full-power mode has every
+``make model-params`` on commit 91f484b, whose full-power mode has every
 tuning switch open (section 12), is given in the following table, in the
-view "extracted core". Its largest difference is 0.384 dB, at -4 dBm. This
+view "extracted core". Its largest difference is 0.380 dB, at -4 dBm. This
 sweep is to be refreshed with the section's CI figures.
 
 .. list-table::
@@ -1142,59 +1142,59 @@ sweep is to be refreshed with the section's CI figures.
      - Supply (mA)
      - Supply, model (mA)
    * - -20
-     - 0.231
-     - 0.234
-     - 0.88
-     - 1.14
+     - 0.230
+     - 0.233
+     - 0.86
+     - 1.12
      - 33.5
      - 35.5
    * - -12
-     - 0.581
-     - 0.573
-     - 8.61
-     - 8.92
+     - 0.580
+     - 0.571
+     - 8.59
+     - 8.90
      - 49.0
      - 49.3
    * - -8
-     - 0.841
-     - 0.840
-     - 11.96
-     - 12.24
-     - 64.2
-     - 65.3
+     - 0.839
+     - 0.838
+     - 11.94
+     - 12.22
+     - 64.1
+     - 65.2
    * - -6
-     - 0.964
-     - 0.973
+     - 0.962
+     - 0.970
      - 13.11
-     - 13.45
+     - 13.44
      - 71.6
-     - 74.3
+     - 74.2
    * - -4
-     - 1.065
-     - 1.080
+     - 1.063
+     - 1.078
      - 13.84
      - 14.22
      - 77.5
-     - 81.4
+     - 81.3
    * - -2
-     - 1.147
-     - 1.154
-     - 14.31
+     - 1.145
+     - 1.151
+     - 14.32
      - 14.62
      - 82.0
-     - 85.5
+     - 85.4
    * - -1
-     - 1.183
-     - 1.179
-     - 14.49
-     - 14.72
+     - 1.180
+     - 1.177
+     - 14.50
+     - 14.73
      - 84.0
-     - 86.7
+     - 86.6
    * - 0
-     - 1.213
-     - 1.198
+     - 1.211
+     - 1.195
      - 14.64
-     - 14.79
+     - 14.80
      - 85.8
      - 87.4
 
@@ -1221,7 +1221,7 @@ testbench, which runs bursts in both modes. ``make model-params`` writes
 that file from one model run in each mode at typ.
 
 The settling is shared because the half-power block runs do not call for
-a set of its own. At typ on commit 9a6de14 they gave the driver's feed and
+a set of its own. At typ on commit 91f484b they gave the driver's feed and
 the output stage time constants of 9.9 and 1.8 ns, against 10.5 and 3.5 ns
 in the full-power mode, both well inside the 31.25 ns between the steps.
 The bias step is followed on the supply current, which in the half-power
@@ -1303,8 +1303,9 @@ PA_EN.
 
 The figures of this section are preliminary and are to be refreshed from
 the CI run. They come from ``make pout``, ``make pout HALF=1`` and ``make
-model HALF=1`` on commit 9a6de14, in the view "extracted core", and each
-run folder is under build/signoff/runs/. The figures of the input-power
+model HALF=1`` on commit 91f484b, in the view "extracted core", and each
+run folder is under build/signoff/runs/. The model's figure at typ comes
+from the half-power run of ``make model-params`` on the same commit. The figures of the input-power
 sweep at typ in both modes are given in the following table.
 
 .. list-table::
@@ -1316,32 +1317,32 @@ sweep at typ in both modes are given in the following table.
      - Half power
      - Run
    * - Small-signal gain at -30 dBm (dB)
-     - 20.93
-     - 19.43
+     - 20.91
+     - 19.08
      - pout-typ, pout-typ-half1
    * - Output P1dB (dBm)
      - 12.14
-     - 6.17
+     - 5.91
      - pout-typ, pout-typ-half1
    * - Pout at 0 dBm, full drive (dBm)
-     - 14.64
-     - 10.38
+     - 14.65
+     - 10.29
      - pout-typ, pout-typ-half1
    * - PAE at 0 dBm (%)
-     - 27.3
-     - 17.4
+     - 27.4
+     - 16.7
      - pout-typ, pout-typ-half1
    * - Supply current at 0 dBm (mA)
      - 85.9
-     - 47.5
+     - 48.3
      - pout-typ, pout-typ-half1
    * - Psat, largest Pout of the sweep (dBm)
-     - 14.98
-     - 10.59
+     - 14.99
+     - 10.50
      - pout-typ, pout-typ-half1
    * - Largest PAE of the sweep (%)
-     - 27.3
-     - 18.3
+     - 27.4
+     - 17.4
      - pout-typ, pout-typ-half1
    * - Supply current at -30 dBm (mA)
      - 30.4
@@ -1349,18 +1350,18 @@ sweep at typ in both modes are given in the following table.
      - pout-typ, pout-typ-half1
    * - Supply current at 8 dBm output (mA)
      - 46.8
-     - 33.7
+     - 34.8
      - pout-typ, pout-typ-half1
    * - PAE at 8 dBm output (%)
      - 11.2
-     - 15.4
+     - 14.8
      - pout-typ, pout-typ-half1
 
-At 8 dBm output the half-power mode draws 13.1 mA (28 %) less than the
+At 8 dBm output the half-power mode draws 12.0 mA (26 %) less than the
 full-power mode at typ. The supply current and PAE at 8 dBm output are
 interpolated between the two steps of the sweep whose Pout lies on either
 side of 8 dBm. The half-power mode compresses more gradually, and its P1dB
-lies 4.2 dB below its Pout at full drive, against 2.5 dB in the full-power
+lies 4.4 dB below its Pout at full drive, against 2.5 dB in the full-power
 mode.
 
 .. figure:: pout_half.png
@@ -1369,7 +1370,7 @@ mode.
    Pout and PAE (above) and supply current (below) against available input
    power at 2.44 GHz at typ, in the full-power and half-power modes, in the
    view "extracted core". Made by ``make pout`` and ``make pout HALF=1`` on
-   commit 9a6de14. The plot is generated by ``make plots`` with
+   commit 91f484b. The plot is generated by ``make plots`` with
    doc/plots/pout_half.gp.
 
 The model's half-power set (section 10) is fitted and compared with the
@@ -1385,13 +1386,13 @@ given in the following table.
      - slow
      - Run
    * - Largest difference of the model's Pout from the transistors' (dB)
-     - 0.315
-     - 0.363
-     - model-typ-half1, model-slow-half1
+     - 0.338
+     - 0.368
+     - model-params-half, model-slow-half1
    * - Largest Pout of the chain sweep, at 0 dBm (dBm)
-     - 10.38
-     - 8.92
-     - model-typ-half1, model-slow-half1
+     - 10.29
+     - 8.72
+     - model-params-half, model-slow-half1
 
 As in the full-power mode, the model reads high at most input powers, most
 at -12 dBm, where the chain's output stage gives about 0.3 dB less Pout for
