@@ -1204,7 +1204,7 @@ driver's feed and 3.5 ns for the output stage, with delays of 0.7, 1.4 and
 prints the fitted parameters and both figures.
 
 In the half-power mode (section 12) pq_model follows a second set of
-parameters, which carry a half_ prefix in the parameter file. The set
+parameters, which carry a ``half_`` prefix in the parameter file. The set
 holds both stages' Rapp curves, the quiescent currents of the bias, the
 driver and the output stage, and the supply current's quadratic, because
 the driver's bias steps down and only units 1 and 3 are on. The VDD of the
