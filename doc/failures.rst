@@ -809,8 +809,13 @@ in half mode, where the closed retune path XCR carries no loss at 10 GHz.
 30 ohm in the legs of units 1 and 3 gave 1.058 on the folded extraction;
 3 ohm in series with each XCR gave 1.077, at 0.11 dB of Psat and 0.7
 points of PAE in half mode at typ, and is kept as XRD. On the
-finger-by-finger extraction at fast with XRD, mu_dm is FINGER_FULL with the
-switches open and FINGER_HALF with them closed, and mu_cm 1.139 and 1.140.
+finger-by-finger extraction at fast with XRD, the output units' lowest
+mu_dm is 1.069 with the switches open and 1.066 with them closed (units 1
+and 3), and mu_cm 1.139 and 1.140. That run reached the mu bench's
+30-minute time-out in its schematic-core deck, because every operating
+point of the finger-by-finger netlist needed gmin stepping; both of its
+extracted-core decks had finished, and these figures were read from their
+raw files with tools/mu.tcl.
 The larger leg resistors cost 0.14 dB of Psat and 1.2 points of PAE at typ
 in full mode (14.80 dBm and 28.1 % against 14.94 dBm and 29.3 %), which
 the legs' termination of the drains' common mode at 2f0 explains. Shown by
