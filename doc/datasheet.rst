@@ -28,6 +28,8 @@ mismatched load. A third-harmonic trap at RFOUT keeps H3 under -35 dBc.
 A SystemVerilog sequencer on a 32 MHz clock steps bias, driver and output
 stage on in that order. The drawn core holds the four output units with
 their power-down switches, and the coils and transformers lie outside it.
+A half-power mode, selected by HALF, leaves two output units off for about
+6 dB less saturated output power at a lower supply current (section 12).
 
 2 Ports
 =======
@@ -66,10 +68,15 @@ ground, and the reference current returns to it.
    * - READY
      - out
      - asserted four clock cycles after the output stage is stepped on
+   * - HALF
+     - in
+     - half-power mode, sampled as the bias is stepped on from power-down,
+       stable from the rising EN until then
 
-The analog part, pq_top, also has the sequencer's four enables (BIAS_EN,
-DRV_EN, PA_EN and FAST) as ports. They are driven by pq_seq in the macro,
-and a testbench may hold them at their settled levels instead.
+The analog part, pq_top, also has the sequencer's five outputs to it
+(BIAS_EN, DRV_EN, PA_EN, FAST and HALF_EN) as ports. They are driven by
+pq_seq in the macro, and a testbench may hold them at their settled levels
+instead.
 
 3 Operating conditions
 ======================
@@ -132,7 +139,8 @@ below). Every row of both configurations is met but the stretch goal on
 PAE. The limits are the specification's rows, and a row that the
 specification sets at one corner only has no figure at the others. The
 rows of the sequencer and its flow are given in section 9, and the model's
-in section 10.
+in section 10. The half-power mode's rows are not in this CI run, and its
+preliminary figures are given in section 12.
 
 The results of the macro's configuration are given in the following table.
 
@@ -1054,7 +1062,7 @@ power-down figure of section 4 includes the sequencer's idle current,
 ========
 
 pq_model (model/pq_model.sv) is a real-number SystemVerilog model of the
-macro. Its inputs are the four enables, VDD and the input carrier's
+macro. Its inputs are the four enables, HALF_EN, VDD and the input carrier's
 amplitude, and its outputs are the output amplitude and the supply current.
 Each stage follows a Rapp curve
 
@@ -1115,11 +1123,12 @@ Rapp curve's parameters from synthetic data and show that a factor of 2 in
 the gain data moves the fitted gain by 6.02 dB. The model reads high at every
 input power, by 0.13 to 0.34 dB, most at -4 dBm, where the class-AB output
 stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
-cannot follow. The fitted smoothness of the output stage is 6.0, so the
-model's output stage is close to a hard limiter. The sweep at typ from
-``make model-params`` on commit 9e7a543 (the same design as this
-datasheet's CI run) is given in the following table, in the view
-"extracted core".
+cannot follow. The fitted smoothness of the output stage is 5.7 at typ, so
+the model's output stage is close to a hard limiter. The sweep at typ from
+``make model-params`` on commit 9a6de14, whose full-power mode has every
+tuning switch open (section 12), is given in the following table, in the
+view "extracted core". Its largest difference is 0.384 dB, at -4 dBm. This
+sweep is to be refreshed with the section's CI figures.
 
 .. list-table::
    :header-rows: 1
@@ -1135,66 +1144,91 @@ datasheet's CI run) is given in the following table, in the view
    * - -20
      - 0.231
      - 0.234
-     - 1.01
-     - 1.27
+     - 0.88
+     - 1.14
      - 33.5
      - 35.5
    * - -12
-     - 0.583
-     - 0.574
-     - 8.77
-     - 9.05
-     - 49.1
-     - 49.2
+     - 0.581
+     - 0.573
+     - 8.61
+     - 8.92
+     - 49.0
+     - 49.3
    * - -8
-     - 0.844
-     - 0.843
-     - 12.14
-     - 12.37
-     - 64.3
-     - 65.1
+     - 0.841
+     - 0.840
+     - 11.96
+     - 12.24
+     - 64.2
+     - 65.3
    * - -6
-     - 0.969
-     - 0.977
-     - 13.31
-     - 13.60
-     - 71.8
-     - 74.2
+     - 0.964
+     - 0.973
+     - 13.11
+     - 13.45
+     - 71.6
+     - 74.3
    * - -4
-     - 1.071
-     - 1.086
-     - 14.04
-     - 14.38
-     - 77.8
+     - 1.065
+     - 1.080
+     - 13.84
+     - 14.22
+     - 77.5
      - 81.4
    * - -2
-     - 1.155
-     - 1.161
-     - 14.51
-     - 14.78
-     - 82.3
+     - 1.147
+     - 1.154
+     - 14.31
+     - 14.62
+     - 82.0
      - 85.5
    * - -1
-     - 1.190
-     - 1.187
-     - 14.69
-     - 14.89
-     - 84.4
-     - 86.6
+     - 1.183
+     - 1.179
+     - 14.49
+     - 14.72
+     - 84.0
+     - 86.7
    * - 0
-     - 1.222
-     - 1.206
-     - 14.83
-     - 14.96
-     - 86.2
+     - 1.213
+     - 1.198
+     - 14.64
+     - 14.79
+     - 85.8
      - 87.4
 
-The fitted time constants at typ are 19.4 ns for the bias, 10.4 ns for the
-driver's feed and 3.7 ns for the output stage, with delays of 0.7, 1.4 and
-0.8 ns. ``make model CORNER=X`` runs the model bench at one corner and
-prints the fitted parameters and both figures. The typical corner's
-parameters are kept in model/pq_model_typ.params for the sequencer's
-testbench.
+The fitted time constants at typ are 19.4 ns for the bias, 10.5 ns for the
+driver's feed and 3.5 ns for the output stage, with delays of 0.7, 1.4 and
+0.7 ns. ``make model CORNER=X`` runs the model bench at one corner and
+prints the fitted parameters and both figures.
+
+In the half-power mode (section 12) pq_model follows a second set of
+parameters, which carry a half_ prefix in the parameter file. The set
+holds both stages' Rapp curves, the quiescent currents of the bias, the
+driver and the output stage, and the supply current's quadratic, because
+the driver's bias steps down and only units 1 and 3 are on. The VDD of the
+fit, the power-down current and the enables' delays and time constants are
+shared by both modes. ``make model HALF=1`` runs the model bench with
+HALF_EN held high in its three block runs, fits the half-power set and
+sweeps the model with HALF_EN high. In that mode the driver's gate
+amplitude is the mean over units 1 and 3, and the output-stage run drives
+units 2 and 4 about their own tap, which pq_bias holds at VSS. A parameter
+file may hold either set or both, and pq_model stops with an error when
+HALF_EN is high and the file has no half-power set. The parameters of both
+modes at typ are kept in model/pq_model_typ.params for the sequencer's
+testbench, which runs bursts in both modes. ``make model-params`` writes
+that file from one model run in each mode at typ.
+
+The settling is shared because the half-power block runs do not call for
+a set of its own. At typ on commit 9a6de14 they gave the driver's feed and
+the output stage time constants of 9.9 and 1.8 ns, against 10.5 and 3.5 ns
+in the full-power mode, both well inside the 31.25 ns between the steps.
+The bias step is followed on the supply current, which in the half-power
+mode carries a spike of about 5 mA at BIAS_EN that rings with the supply's
+1 nH and the macro's decoupling for about 30 ns. Its 10 % and 63 %
+crossings give a time constant of 0.3 ns, which does not describe the bias
+mirror, so the full-power fit's 19.4 ns is kept.
 
 A planted fault reverses one output unit's interstage secondary. The chain
 sweep sees the cancelled unit, while the output-stage run, whose gates are
@@ -1233,3 +1267,132 @@ estimated run to the interstage) beside the run's 17 fF.
    "layout". The plot is generated by ``make layout-plot`` with
    layout/plot.py from the core drawn on commit 3052979, whose drawing is
    unchanged since.
+
+12 Half-power mode
+==================
+
+A wireless microcontroller sends most packets below full power, and at
+8 dBm output the full-power amplifier runs far below its best efficiency.
+With HALF high, output units 2 and 4, one in each series string of the
+combiner, stay off, and units 1 and 3 drive the load in parallel, each
+into about twice its full-mode load. At the same drain swing each on unit
+then delivers about half its full-mode power at about half its current, so
+the saturated output power falls by about 6 dB and the output stage's
+current by about 4, while the small-signal gain stays close to that of the
+full-power mode.
+
+An off unit whose primary keeps its normal tuning resonates near 2.44 GHz,
+which leaves its secondary nearly open and breaks its string. Each
+combiner primary therefore carries a tuning switch (pq_tsw, an sg13_hv
+switch with its capacitors), and TUNE closes all four in the half-power
+mode. Across the primaries of units 2 and 4 the switch places 4.0 pF, which
+turns their secondaries into a near short. On units 1 and 3 it connects
+0.73 pF more to each drain, which retunes them for their doubled load. In
+the full-power mode every switch is open, and its capacitance is part of
+the primary's tuning. The gates of units 2 and 4 still receive the
+interstage drive, so they have their own interstage tap (VG_OFF), which
+pq_bias holds at VSS in the half-power mode and ties to VG_OUT otherwise.
+The driver's bias steps down in the half-power mode, so that it idles at
+8.7 mA instead of 13.0 mA at typ, because the input power and the driver's
+current weigh more against the output stage's smaller current.
+
+pq_seq samples HALF where BIAS_EN rises from power-down, and holds the
+mode on HALF_EN until every stage is off again, so the mode never changes
+while a stage is on. The tuning switches close with BIAS_EN, ahead of
+PA_EN.
+
+The figures of this section are preliminary and are to be refreshed from
+the CI run. They come from ``make pout``, ``make pout HALF=1`` and ``make
+model HALF=1`` on commit 9a6de14, in the view "extracted core", and each
+run folder is under build/signoff/runs/. The figures of the input-power
+sweep at typ in both modes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 28
+
+   * - Figure at typ
+     - Full power
+     - Half power
+     - Run
+   * - Small-signal gain at -30 dBm (dB)
+     - 20.93
+     - 19.43
+     - pout-typ, pout-typ-half1
+   * - Output P1dB (dBm)
+     - 12.14
+     - 6.17
+     - pout-typ, pout-typ-half1
+   * - Pout at 0 dBm, full drive (dBm)
+     - 14.64
+     - 10.38
+     - pout-typ, pout-typ-half1
+   * - PAE at 0 dBm (%)
+     - 27.3
+     - 17.4
+     - pout-typ, pout-typ-half1
+   * - Supply current at 0 dBm (mA)
+     - 85.9
+     - 47.5
+     - pout-typ, pout-typ-half1
+   * - Psat, largest Pout of the sweep (dBm)
+     - 14.98
+     - 10.59
+     - pout-typ, pout-typ-half1
+   * - Largest PAE of the sweep (%)
+     - 27.3
+     - 18.3
+     - pout-typ, pout-typ-half1
+   * - Supply current at -30 dBm (mA)
+     - 30.4
+     - 18.8
+     - pout-typ, pout-typ-half1
+   * - Supply current at 8 dBm output (mA)
+     - 46.8
+     - 33.7
+     - pout-typ, pout-typ-half1
+   * - PAE at 8 dBm output (%)
+     - 11.2
+     - 15.4
+     - pout-typ, pout-typ-half1
+
+At 8 dBm output the half-power mode draws 13.1 mA (28 %) less than the
+full-power mode at typ. The supply current and PAE at 8 dBm output are
+interpolated between the two steps of the sweep whose Pout lies on either
+side of 8 dBm. The half-power mode compresses more gradually, and its P1dB
+lies 4.2 dB below its Pout at full drive, against 2.5 dB in the full-power
+mode.
+
+.. figure:: pout_half.png
+   :width: 90 %
+
+   Pout and PAE (above) and supply current (below) against available input
+   power at 2.44 GHz at typ, in the full-power and half-power modes, in the
+   view "extracted core". Made by ``make pout`` and ``make pout HALF=1`` on
+   commit 9a6de14. The plot is generated by ``make plots`` with
+   doc/plots/pout_half.gp.
+
+The model's half-power set (section 10) is fitted and compared with the
+transistors by ``make model HALF=1``, whose figures at typ and slow are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 28
+
+   * - Figure, half-power mode
+     - typ
+     - slow
+     - Run
+   * - Largest difference of the model's Pout from the transistors' (dB)
+     - 0.315
+     - 0.363
+     - model-typ-half1, model-slow-half1
+   * - Largest Pout of the chain sweep, at 0 dBm (dBm)
+     - 10.38
+     - 8.92
+     - model-typ-half1, model-slow-half1
+
+As in the full-power mode, the model reads high at most input powers, most
+at -12 dBm, where the chain's output stage gives about 0.3 dB less Pout for
+its gate amplitude than the output-stage run.
