@@ -28,8 +28,8 @@ mismatched load. A third-harmonic trap at RFOUT keeps H3 under -35 dBc.
 A SystemVerilog sequencer on a 32 MHz clock steps bias, driver and output
 stage on in that order. The drawn core holds the four output units with
 their power-down switches, and the coils and transformers lie outside it.
-A half-power mode, selected by HALF, leaves two output units off for about
-6 dB less saturated output power at a lower supply current (section 12).
+A half-power mode, selected by HALF, leaves two output units off for a
+lower saturated output power at a lower supply current (section 12).
 
 2 Ports
 =======
@@ -1277,9 +1277,10 @@ With HALF high, output units 2 and 4, one in each series string of the
 combiner, stay off, and units 1 and 3 drive the load in parallel, each
 into about twice its full-mode load. At the same drain swing each on unit
 then delivers about half its full-mode power at about half its current, so
-the saturated output power falls by about 6 dB and the output stage's
-current by about 4, while the small-signal gain stays close to that of the
-full-power mode.
+with a lossless combiner the saturated output power would fall by 6 dB and
+the output stage's current by a factor of 4, while the small-signal gain
+stays close to that of the full-power mode. In the runs below, Pout at full
+drive falls by 4.4 dB at typ.
 
 An off unit whose primary keeps its normal tuning resonates near 2.44 GHz,
 which leaves its secondary nearly open and breaks its string. Each
@@ -1293,8 +1294,9 @@ the primary's tuning. The gates of units 2 and 4 still receive the
 interstage drive, so they have their own interstage tap (VG_OFF), which
 pq_bias holds at VSS in the half-power mode and ties to VG_OUT otherwise.
 The driver's bias steps down in the half-power mode, so that it idles at
-8.7 mA instead of 13.0 mA at typ, because the input power and the driver's
-current weigh more against the output stage's smaller current.
+8.7 mA instead of 13.0 mA at typ (failure note 8.5), because the input
+power and the driver's current weigh more against the output stage's
+smaller current.
 
 pq_seq samples HALF where BIAS_EN rises from power-down, and holds the
 mode on HALF_EN until every stage is off again, so the mode never changes
@@ -1305,8 +1307,9 @@ The figures of this section are preliminary and are to be refreshed from
 the CI run. They come from ``make pout``, ``make pout HALF=1`` and ``make
 model HALF=1`` on commit 91f484b, in the view "extracted core", and each
 run folder is under build/signoff/runs/. The model's figure at typ comes
-from the half-power run of ``make model-params`` on the same commit. The figures of the input-power
-sweep at typ in both modes are given in the following table.
+from the half-power run of ``make model-params`` on the same commit. The
+figures of the input-power sweep at typ in both modes are given in the
+following table.
 
 .. list-table::
    :header-rows: 1

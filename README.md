@@ -17,8 +17,8 @@ higher Edwards mu in both differential and common mode. A SystemVerilog
 sequencer on a 32 MHz clock steps bias, driver and output stage on in
 order. With HALF set, units 2 and 4 stay off, switched capacitors on the
 combiner's primaries retune it so that units 1 and 3 drive the load alone,
-and the driver's bias steps down, for about 6 dB less saturated output
-power at a lower supply current.
+and the driver's bias steps down, for a lower saturated output power at a
+lower supply current.
 
 ```
  RFIP/RFIN ─ input match ─ pq_drv ═ pq_split ═ pq_core (4 × pq_ua) ═ pq_comb ─ RFOUT 50 Ω
