@@ -1294,8 +1294,8 @@ the primary's tuning. The gates of units 2 and 4 still receive the
 interstage drive, so they have their own interstage tap (VG_OFF), which
 pq_bias holds at VSS in the half-power mode and ties to VG_OUT otherwise.
 The driver's bias steps down in the half-power mode, so that it idles at
-8.7 mA instead of 13.0 mA at typ (failure note 8.5), because the input
-power and the driver's current weigh more against the output stage's
+8.7 mA instead of 13.0 mA at typ (doc/failures.rst, note 8.5), because the
+input power and the driver's current weigh more against the output stage's
 smaller current.
 
 pq_seq samples HALF where BIAS_EN rises from power-down, and holds the
