@@ -36,20 +36,32 @@ if {$asked} {
     set runs {{. 0 ""}}
 }
 
+# ngspice reads the co-simulator's path in lower case, so each run takes a
+# copy of the sequencer under a lower-case name in its own folder.
+set sequencer [file join $root build seq pq_seq]
+if {![file isfile $sequencer]} {
+    fail "$sequencer is missing; run make build"
+}
+
 proc assemble {half} {
     global root env
     set body [lassign [split [::pq::files::read_text [file join $root bench/wake.sp]] "\n"] title]
     set deck [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     set found 0
+    set cosim 0
     foreach line $body {
         if {[regexp {^\.param\s+half\s*=} $line]} {
             set line ".param half    = $half"
             incr found
         }
+        incr cosim [regsub {sim_args = \["\$ROOT/build/seq/pq_seq"\]} $line {sim_args = ["./pq_seq"]} line]
         lappend deck [string map [list {$ROOT} $root] $line]
     }
     if {$found != 1} {
         fail "bench/wake.sp: no single .param half line"
+    }
+    if {$cosim != 1} {
+        fail "bench/wake.sp: no single d_cosim line naming \$ROOT/build/seq/pq_seq"
     }
     join $deck "\n"
 }
@@ -78,6 +90,7 @@ foreach run $runs {
         file delete $old
     }
     ::pq::files::write_text [file join $folder run.sp] [assemble $half]
+    file copy -force $sequencer [file join $folder pq_seq]
     set command "ngspice -b run.sp > run.log 2>&1 && tclsh [file join $root bench/post_wake.tcl] . > post.log 2>&1"
     set channel [open "|sh -c {cd '$folder' && $command}" r]
     fconfigure $channel -blocking 0
