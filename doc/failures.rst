@@ -838,3 +838,18 @@ typ in full mode, because they hold the switch's gate, which the channel's
 common mode moved before. Shown by psat at typ and fast (``signoff sim``,
 extracted core).
 
+
+8.8 The wake bench in a path with capitals
+------------------------------------------
+
+The wake bench became a command bench, so that the half-mode wake-up at
+slow runs beside the full-mode run and does not wait for the end of
+signoff's queue. Its first version wrote the sequencer's path into the
+d_cosim line, and ngspice reads that line in lower case. In a CI clone
+whose folder name had capitals, Icarus found no sequencer: the enables
+never rose, the full-mode runs ended with Pout at -41 dBm, and the two
+runs at slow waited on the co-simulator until they were stopped. Each run
+now takes a copy of the sequencer under a lower-case name in its own
+folder, as signoff does for a deck. Shown by the CI run of commit e94030c
+and by ``signoff sim`` of wake at fast in a copy of the project under a
+path with capitals.
