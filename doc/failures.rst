@@ -853,3 +853,31 @@ now takes a copy of the sequencer under a lower-case name in its own
 folder, as signoff does for a deck. Shown by the CI run of commit e94030c
 and by ``signoff sim`` of wake at fast in a copy of the project under a
 path with capitals.
+
+8.9 Model agreement at fast with the tuning switches
+----------------------------------------------------
+
+With the tuning switches, the model's largest Pout error at fast rose from
+0.475 dB to 0.514 dB, against the specification's 0.5 dB, at -4 dBm in,
+where both the driver's curve and the output stage's curve read high. The
+output-stage block run, driven by sinusoids at the gates, gives 0.3 to
+0.5 dB more output than the chain at the same gate amplitude from 0.55 to
+1.05 V, before and after the change; the switches added about 0.04 dB to
+that. Attempts, each by the model bench at fast (``signoff sim`` on copies
+of the deck, extracted core):
+
+- The legs retuned for the switch gates' capacitance (0.26 and 0.16 pF,
+  36 and 100 ohm): 0.503 dB, and Psat at typ fell to 14.66 dBm.
+- The output-stage run with nine gate levels, three of them about the
+  knee, in place of eight: 0.508 dB.
+- The driver's curve refitted to its errors as seen through the fitted
+  output stage: 0.560 dB, because the output stage's own error, not the
+  driver's, then sets the largest error.
+
+Taking out the switch gates' 2.0 pF (note 8.7) gave 0.497 dB, and 0.5 or
+1.0 pF gave 0.510 and 0.512 dB, but without them the stress margin falls
+to 0.087 V at typ and with 0.5 or 1.0 pF to 0.033 and 0.075 V at fast,
+against 0.1 V. The leg resistors back at 8.5 ohm gave 0.505 dB and XRD
+left out 0.516 dB. The row stays pending at 0.514 dB, and with it the
+planted fault that reverses an interstage secondary, which needs the row
+to pass without the fault.
