@@ -130,17 +130,19 @@ SPICE models in both views, because the kit has no inductor model.
 4 Results at the corners
 ========================
 
-The figures of this section come from the CI run on commit a4a262a
-(2026-12-21, ``signoff run`` on each configuration in a clean clone, 27.6
-minutes of wall time and 138.7 minutes of CPU), in the view "extracted core"
+The figures of this section come from the CI run on commit 9b9e784
+(2026-12-22, ``signoff run`` on each configuration in a clean clone, 56.1
+minutes of wall time and 263.5 minutes of CPU), in the view "extracted core"
 unless a row names another. The core's configuration ended SIGNOFF PASS and
-the macro's SIGNOFF OPEN, because one planted fault is not caught (see
-below). Every row of both configurations is met but the stretch goal on
-PAE. The limits are the specification's rows, and a row that the
-specification sets at one corner only has no figure at the others. The
-rows of the sequencer and its flow are given in section 9, and the model's
-in section 10. The half-power mode's rows are not in this CI run, and its
-preliminary figures are given in section 12.
+the macro's SIGNOFF OPEN, because two rows miss their limits and only one
+of the four planted faults is caught (see below). Every
+full-power row of both configurations is met but the stretch goal on PAE
+and the model's agreement at fast (section 10). In the half-power mode
+the PAE row and its stretch goal are unmet (section 12). The limits are
+the specification's rows, and a row that the specification sets at one
+corner only has no figure at the others. The rows of the sequencer and its
+flow are given in section 9, the model's in section 10 and the half-power
+mode's in section 12.
 
 The results of the macro's configuration are given in the following table.
 
@@ -157,49 +159,49 @@ The results of the macro's configuration are given in the following table.
      - View
    * - Psat at 2.44 GHz, full drive (dBm)
      - at least 12
-     - 14.88
-     - 13.39
-     - 14.77
-     - 16.04
+     - 14.69
+     - 13.19
+     - 14.57
+     - 15.87
      - extracted core
    * - PAE at Psat (%)
      - at least 20
-     - 28.7
-     - 26.0
-     - 31.6
-     - 30.1
+     - 27.6
+     - 25.0
+     - 30.3
+     - 29.2
      - extracted core
    * - Small-signal gain, lowest from 2.40 to 2.4835 GHz (dB)
      - at least 18
-     - 20.62
-     - 19.15
-     - 20.52
-     - 21.57
+     - 20.49
+     - 19.06
+     - 20.44
+     - 21.43
      - extracted core
    * - Supply current at Psat (mA)
      - at most 145 at typ
-     - 86.5
+     - 86.0
      -
      -
      -
      - extracted core
    * - Stress margin at Psat and through a power-down from Psat (V)
      - at least 0
-     - 0.172
-     - 0.174
-     - 0.148
-     - 0.109
+     - 0.181
+     - 0.179
+     - 0.159
+     - 0.105
      - extracted core
    * - Stretch: Psat at typ (dBm)
      - at least 14
-     - 14.88
+     - 14.69
      -
      -
      -
      - extracted core
    * - Stretch: PAE at Psat at typ (%), unmet
      - at least 30
-     - 28.7
+     - 27.6
      -
      -
      -
@@ -216,35 +218,35 @@ The results of the macro's configuration are given in the following table.
      - 1.071
      - 1.070
      - 1.070
-     - 1.073
+     - 1.074
      - extracted core
    * - Edwards mu of the output units, differential, 0.5 to 10 GHz
      - at least 1.05
-     - 1.108
-     - 1.124
-     - 1.126
-     - 1.093
+     - 1.099
+     - 1.113
+     - 1.114
+     - 1.085
      - extracted core
    * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
      - at least 1.05
-     - 1.136
-     - 1.135
-     - 1.136
+     - 1.138
      - 1.137
+     - 1.137
+     - 1.139
      - extracted core
    * - Edwards mu of the output units, differential, 0.5 to 10 GHz
      - at least 1.05
      - 1.153
-     - 1.153
-     - 1.153
+     - 1.154
+     - 1.154
      - 1.153
      - schematic core
    * - Edwards mu of the output units, common mode, 0.5 to 10 GHz
      - at least 1.05
-     - 1.136
-     - 1.135
+     - 1.137
      - 1.136
      - 1.137
+     - 1.138
      - schematic core
    * - Phase margin of the driver's feed regulator, idle and full-drive load (deg)
      - at least 45
@@ -256,39 +258,39 @@ The results of the macro's configuration are given in the following table.
    * - EN edge to envelope within 0.5 dB of final (ns)
      - at most 300
      - 195.6
-     - 224.3
-     - 207.9
-     - 161.6
+     - 223.9
+     - 207.5
+     - 162.8
      - extracted core, pq_seq in d_cosim
    * - Power-down supply current, 1.32 V and 85 C (uA)
      - at most 10 at fast
      -
      -
      -
-     - 6.84
+     - 7.05
      - extracted core, pq_seq as routed kit cells
    * - Pout after wake-up at typ (dBm)
      - at least 12
-     - 14.86
+     - 14.67
      -
      -
      -
      - extracted core, pq_seq in d_cosim
    * - Pout after wake-up (dBm)
      - at least 12
-     - 14.86
-     - 13.32
-     - 14.72
-     - 16.04
+     - 14.67
+     - 13.12
+     - 14.53
+     - 15.87
      - extracted core, pq_seq in d_cosim
 
 Two rows are judged over eight fixed-seed mismatch samples of the unit
 amplifiers, the driver, the bias block and the bandgap at typ. Psat lies
-between 14.84 and 14.95 dBm against a limit of at least 12 dBm, and the
+between 14.67 and 14.77 dBm against a limit of at least 12 dBm, and the
 project's own row on the stress margin over the same samples lies between
-0.162 and 0.180 V against at least 0.1 V. Over the same samples the
-driver's tap lies between 0.7459 and 0.7592 V. The power-down figure
-includes the sequencer's idle current, 3.73 uA of the 6.84 uA, because the
+0.166 and 0.187 V against at least 0.1 V. Over the same samples the
+driver's tap lies between 0.7481 and 0.7613 V. The power-down figure
+includes the sequencer's idle current, 3.81 uA of the 7.05 uA, because the
 pdown testbench runs pq_seq as its routed netlist of the kit's standard
 cells with CLK running.
 
@@ -320,24 +322,24 @@ voltage through the whole wake-up.
      - View
    * - Ring after a kick into an output gate or VDD, worst of four (dB)
      - at most -20
-     - -66.6
-     - -63.3
-     - -68.2
-     - -73.9
+     - -64.9
+     - -62.1
+     - -66.4
+     - -72.1
      - extracted core
    * - Stress margin at Psat, every corner (V)
      - at least 0.1
-     - 0.172
-     - 0.174
-     - 0.148
-     - 0.109
+     - 0.181
+     - 0.179
+     - 0.159
+     - 0.105
      - extracted core
    * - H3 at RFOUT at Psat (dBc)
      - at most -35
-     - -42.5
-     - -42.6
-     - -37.9
-     - -47.5
+     - -42.3
+     - -41.9
+     - -36.9
+     - -47.7
      - extracted core
    * - Driver's tap, distance from 0.75 V (V)
      - at most 0.05
@@ -355,10 +357,10 @@ voltage through the whole wake-up.
      - extracted core
    * - Driver's largest drain-source voltage through the wake-up (V)
      - at most 1.4
-     - 1.317
-     - 1.280
-     - 1.327
-     - 1.309
+     - 1.308
+     - 1.276
+     - 1.313
+     - 1.296
      - extracted core, pq_seq in d_cosim
    * - lv/hv skews: largest distance of the tap from 0.75 V (V)
      - at most 0.05
@@ -370,21 +372,21 @@ voltage through the whole wake-up.
    * - lv/hv skews: smallest stress margin at Psat (V)
      - at least 0
      -
-     - 0.118
+     - 0.117
      -
      - 0.093
      - extracted core
    * - lv/hv skews: lowest Psat (dBm)
      - at least 12 at slow
      -
-     - 13.27
+     - 13.08
      -
      -
      - extracted core
    * - lv/hv skews: lowest PAE at Psat (%)
      - at least 20 at slow
      -
-     - 24.0
+     - 23.0
      -
      -
      - extracted core
@@ -393,22 +395,27 @@ voltage through the whole wake-up.
      -
      -
      -
-     - 0.058
+     - 0.057
      - extracted core
 
 At the skews the driver's tap lies within 12.8 mV of 0.75 V, and into the
-four VSWR loads the smallest margins are 0.088, 0.095, 0.060 and 0.058 V at 0, 90, 180 and 270 degrees.
+four VSWR loads the smallest margins are 0.094, 0.093, 0.069 and 0.057 V
+at 0, 90, 180 and 270 degrees.
 
-The macro's configuration has three planted faults, each a patch applied
-to a copy. Two were caught in the same run. With one unit's interstage
-secondary reversed, the model's Pout lay 8.44 to 8.84 dB from the transistors'
-at the four corners. With the driver and output-stage steps swapped in
-pq_seq, the sequencer's testbench counted 43 failures. The third, the
-output units' sources tied to VSS with their coils left out, is not caught:
-without their coils the output units keep mu 1.091 (dm) and 1.137 (cm)
-at the fast corner, held by the combiner's damped tuning legs, and the
-driver 1.065, so no mu row falls under 1.05. It stays on the pending
-list, and the design is not made less stable to catch it.
+The macro's configuration has four planted faults, each a patch applied
+to a copy, and one of them was caught in the same run. With the driver and
+output-stage steps swapped in pq_seq, the sequencer's testbench counted
+91 failures. With one unit's interstage secondary reversed, the model's
+Pout lay 8.25 to 8.71 dB from the transistors' at the four corners, but
+the fault is not counted as caught, because the same row already misses
+its limit at fast without it (section 10). With the output units' sources
+tied to VSS and their coils left out, the output units keep mu 1.081 (dm)
+and 1.139 (cm) at the fast corner, held by the combiner's damped tuning
+legs, and the driver 1.065, so no mu row falls under 1.05. With the
+tuning switches of units 2 and 4 left open in the half-power mode, Pout at
+typ falls from 10.30 to 9.83 dBm and PAE from 16.8 % to 13.9 %, which
+stays above the 8 dBm row (section 12). These three stay on the pending
+list, and the design is not made less stable or weaker to catch them.
 
 The output-stage core has a configuration of its own. Its drawn layout is
 269.8 um square, and its checks in the same CI run are given in the
@@ -449,10 +456,10 @@ in the following table.
      - View
    * - core_mu, lowest of both modes, 0.5 to 10 GHz
      - at least 1.05
-     - 1.108
-     - 1.124
-     - 1.126
-     - 1.093
+     - 1.099
+     - 1.113
+     - 1.114
+     - 1.085
      - extracted core
 
 5 Input-power sweep
@@ -501,7 +508,12 @@ figures are given in the following table.
      - 27.8
 
 At full drive the sweep's Pout lies 0.04 dB below the psat bench's at typ
-and 0.05 dB below it at slow. The sweep measures each step after 15 cycles
+and 0.05 dB below it at slow, both on commit a4a262a (14.88 and 13.39 dBm
+in the CI run of that commit). The CI run of 9b9e784 gives 0.19 dB less
+Psat at typ and 0.20 dB less at slow (section 4), because the combiner's
+tuning switches for the half-power mode, with their damping and gate
+capacitors, cost output power in the full-power mode (doc/failures.rst,
+notes 8.6 and 8.7). The sweep measures each step after 15 cycles
 at that power, where the psat bench lets the macro settle for 60 cycles.
 The output stage is biased in class AB, so its supply current rises with
 the drive, from 30.4 mA at -30 dBm to 91.1 mA at +3 dBm at typ.
@@ -595,7 +607,7 @@ clamps bound its swing, and Pout is within 0.05 dB of its largest from
 The second and third harmonics at RFOUT set the off-chip harmonic filter.
 They were measured on the psat bench's waveform at full drive (0 dBm
 available), over its measured window of carrier cycles 60 to 80, in the CI
-run on commit a4a262a, in the view "extracted core". Each level is the
+run on commit 9b9e784, in the view "extracted core". Each level is the
 harmonic's amplitude against the fundamental's, and the power in dBm adds
 the run's Pout. A third-harmonic trap of 1.18 nH and 0.40 pF from RFOUT to
 VSS, tuned near 7.1 GHz, sits in pq_comb, and a row of the project's own
@@ -613,37 +625,37 @@ following table.
      - H2 (dBm)
      - H3 (dBm)
    * - typ
-     - 14.88
-     - -41.3
-     - -42.5
-     - -26.4
-     - -27.7
+     - 14.69
+     - -39.8
+     - -42.3
+     - -25.1
+     - -27.6
    * - slow
-     - 13.39
-     - -41.5
-     - -42.6
-     - -28.1
-     - -29.2
+     - 13.19
+     - -40.0
+     - -41.9
+     - -26.8
+     - -28.7
    * - cold
-     - 14.77
-     - -41.8
-     - -37.9
-     - -27.0
-     - -23.1
+     - 14.57
+     - -40.2
+     - -36.9
+     - -25.7
+     - -22.3
    * - fast
-     - 16.04
-     - -40.5
-     - -47.5
-     - -24.4
-     - -31.4
+     - 15.87
+     - -39.1
+     - -47.7
+     - -23.2
+     - -31.8
 
 Both harmonics fall in restricted bands of the FCC rules (Title 47 CFR
 Part 15, Radio Frequency Devices, section 15.205): 4.88 GHz in 4.5 to
 5.15 GHz and 7.32 GHz in 7.25 to 7.75 GHz. There the radiated limit of
 section 15.209 is 500 uV/m at 3 m (54 dBuV/m, average), which is
 -41.2 dBm EIRP. With an antenna of 0 dBi the board's filter must
-therefore reject the second harmonic by at least 16.8 dB (at fast) and the
-third by at least 18.1 dB (at cold) at the macro's output, before any
+therefore reject the second harmonic by at least 18.0 dB (at fast) and the
+third by at least 18.9 dB (at cold) at the macro's output, before any
 margin that the product sets for its antenna gain and the measurement.
 Such a filter can be a low-pass section or part of the antenna's matching
 network.
@@ -886,7 +898,7 @@ The macro wakes from power-down on a rising EN. pq_seq synchronises EN to
 CLK and steps bias, driver and output stage on one clock cycle apart, and
 asserts READY four cycles after the output stage. A falling EN steps the
 stages off in reverse order. The wake-up figures of the CI run on commit
-a4a262a are given in the following table, at full drive, with EN rising
+9b9e784 are given in the following table, at full drive, with EN rising
 1 ns after a CLK edge (the longest wait of the synchroniser), in the view
 "extracted core" with pq_seq in d_cosim.
 
@@ -903,9 +915,9 @@ a4a262a are given in the following table, at full drive, with EN rising
    * - EN edge to envelope within 0.5 dB of final (ns)
      - at most 300
      - 195.6
-     - 224.3
-     - 207.9
-     - 161.6
+     - 223.9
+     - 207.5
+     - 162.8
    * - EN edge to READY (ns)
      -
      - 250.5
@@ -914,35 +926,35 @@ a4a262a are given in the following table, at full drive, with EN rising
      - 250.5
    * - Envelope at READY against final (dB)
      -
-     - -0.136
-     - -0.274
-     - -0.192
-     - -0.044
+     - -0.138
+     - -0.270
+     - -0.188
+     - -0.049
    * - Pout after wake-up (dBm)
      - at least 12
-     - 14.86
-     - 13.32
-     - 14.72
-     - 16.04
+     - 14.67
+     - 13.12
+     - 14.53
+     - 15.87
    * - Driver's largest drain-source voltage (V)
      - at most 1.4
-     - 1.317
-     - 1.280
-     - 1.327
-     - 1.309
+     - 1.308
+     - 1.276
+     - 1.313
+     - 1.296
    * - Driver's tap, largest after DRV_EN (V)
      -
      - 0.777
-     - 0.750
+     - 0.749
      - 0.766
-     - 0.787
+     - 0.788
 
 The driver's tap follows the bandgap through a 26 ns filter in pq_vreg, so
 it rises without the bandgap's start-up overshoot, and a burst started at
 READY starts within 0.27 dB of its final envelope at every corner.
-In power-down, with CLK running, the macro draws 6.84 uA at the fast corner,
+In power-down, with CLK running, the macro draws 7.05 uA at the fast corner,
 1.32 V and 85 C, against a limit of 10 uA, in the same CI run. That figure
-includes the routed sequencer's 3.73 uA (section 9).
+includes the routed sequencer's 3.81 uA (section 9).
 
 The plot below comes from ``make wake CORNER=typ`` on commit a4a262a, in
 the same view, which settled 195.6 ns after the EN edge. In that run
@@ -1017,7 +1029,7 @@ EN pulses shorter than a cycle, the clock stopped for 1 us and restarted,
 a reset burst with every stage on, five wake-ups in a row, and that the
 gated clock is quiet in power-down. Its reset test counts every output
 still unknown after RST_N has been pulsed. The figures of the CI run on
-commit a4a262a are given in the following table, with those of the flow.
+commit 9b9e784 are given in the following table, with those of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -1034,10 +1046,10 @@ commit a4a262a are given in the following table, with those of the flow.
      - 0
    * - Setup slack, worst of slow and fast (ns)
      - at least 0
-     - 14.41
+     - 14.42
    * - Hold slack, worst of slow and fast (ns)
      - at least 0
-     - 0.201
+     - 0.198
    * - Violations after detailed routing
      - at most 0
      - 0
@@ -1056,7 +1068,7 @@ holds 50 cells besides fill, and is written as a SPICE netlist of the
 kit's standard cells by flow/cells_spice.tcl in the build. The pdown
 testbench runs that netlist on the macro's VDD with CLK running, so the
 power-down figure of section 4 includes the sequencer's idle current,
-3.73 uA of the 6.84 uA at the fast corner and 85 C.
+3.81 uA of the 7.05 uA at the fast corner and 85 C.
 
 10 Model
 ========
@@ -1090,7 +1102,7 @@ constants. Each sweep takes 180 carrier cycles, so a corner costs 360
 cycles of transistor transient. The model bench (bench/model_bench.tcl)
 runs the block runs, fits, sweeps the model in Icarus at the chain's input
 powers, and compares the model's Pout with the chain's. The figures of the
-CI run on commit a4a262a are given in the following table, in the view
+CI run on commit 9b9e784 are given in the following table, in the view
 "extracted core" for the transistors.
 
 .. list-table::
@@ -1105,30 +1117,33 @@ CI run on commit a4a262a are given in the following table, in the view
      - fast
    * - Largest difference of the model's Pout from the transistors' (dB)
      - at most 0.5
-     - 0.343
-     - 0.301
-     - 0.364
-     - 0.475
+     - 0.380
+     - 0.318
+     - 0.394
+     - 0.514
    * - Largest Pout of the chain sweep, at 0 dBm (dBm)
      -
-     - 14.83
-     - 13.33
-     - 14.72
-     - 16.00
+     - 14.65
+     - 13.14
+     - 14.53
+     - 15.83
 
 The chain's Psat spans 2.7 dB over the four corners while the
-model stays within 0.5 dB at each, so the model follows its block runs and
-not fixed numbers. The fit's known-answer tests (tests/fit.test) recover a
+model's largest difference stays under 0.4 dB at typ, slow and cold, so
+the model follows its block runs and not fixed numbers. At fast the largest difference is
+0.514 dB, over the 0.5 dB limit, since the combiner's tuning switches were
+added (0.475 dB before), and the row is pending (doc/failures.rst, note
+8.9). The fit's known-answer tests (tests/fit.test) recover a
 Rapp curve's parameters from synthetic data and show that a factor of 2 in
 the gain data moves the fitted gain by 6.02 dB. The model reads high at every
-input power, by 0.13 to 0.34 dB, most at -4 dBm, where the class-AB output
+input power, by 0.16 to 0.38 dB at typ, most at -4 dBm, where the class-AB output
 stage's gain rises by about 0.5 dB before it compresses, which a Rapp curve
 cannot follow. The fitted smoothness of the output stage is 5.8 at typ, so
 the model's output stage is close to a hard limiter. The sweep at typ from
 ``make model-params`` on commit 91f484b, whose full-power mode has every
 tuning switch open (section 12), is given in the following table, in the
-view "extracted core". Its largest difference is 0.380 dB, at -4 dBm. This
-sweep is to be refreshed with the section's CI figures.
+view "extracted core". Its largest difference is 0.380 dB, at -4 dBm. The CI
+run's sweep at typ gives the same figures at every input power.
 
 .. list-table::
    :header-rows: 1
@@ -1235,8 +1250,9 @@ sweep sees the cancelled unit, while the output-stage run, whose gates are
 all driven alike, does not, so the model no longer predicts the chain. On a
 patched copy at typ the chain's largest Pout fell to 9.81 dBm while the
 model gave 16.3 dBm, 7.35 dB apart (``signoff sim`` of the model bench),
-and the CI run caught it at every corner, with differences of 8.44 to 8.84
-dB.
+and in the CI run of 9b9e784 the differences were 8.25 to 8.71 dB at the
+four corners. The fault is not counted as caught there, because the row
+already misses its limit at fast without it.
 
 11 Layout
 =========
@@ -1303,11 +1319,155 @@ mode on HALF_EN until every stage is off again, so the mode never changes
 while a stage is on. The tuning switches close with BIAS_EN, ahead of
 PA_EN.
 
-The figures of this section are preliminary and are to be refreshed from
-the CI run. They come from ``make pout``, ``make pout HALF=1`` and ``make
-model HALF=1`` on commit 91f484b, in the view "extracted core", and each
-run folder is under build/signoff/runs/. The model's figure at typ comes
-from the half-power run of ``make model-params`` on the same commit. The
+The half-power rows of the CI run on commit 9b9e784 (section 4) are given
+in the following table. Each row runs at the corners that bound it, with
+HALF held high, and a row has no figure at the other corners. The peak
+gate voltage of the off units is printed by the psat bench and has no
+limit of its own. The kick rows are taken as in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 20
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - cold
+     - fast
+     - View
+   * - Psat at 2.44 GHz, full drive (dBm)
+     - at least 8 at typ, 6 at slow
+     - 10.30
+     - 8.77
+     -
+     -
+     - extracted core
+   * - PAE at full drive (%), unmet
+     - at least 20 at typ
+     - 16.8
+     -
+     -
+     -
+     - extracted core
+   * - Stretch: PAE at full drive (%), unmet
+     - at least 25 at typ
+     - 16.8
+     -
+     -
+     -
+     - extracted core
+   * - Stress margin at full drive and through a power-down (V)
+     - at least 0 at typ and fast
+     - 0.0165
+     -
+     -
+     - 0.0335
+     - extracted core
+   * - Peak gate voltage of units 2 and 4 at full drive (V)
+     -
+     - 0.600
+     - 0.587
+     -
+     - 0.597
+     - extracted core
+   * - Edwards mu of the driver, differential, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.065
+     - 1.065
+     - 1.065
+     - 1.065
+     - extracted core
+   * - Edwards mu of the driver, common mode, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.071
+     - 1.070
+     - 1.070
+     - 1.072
+     - extracted core
+   * - Edwards mu of units 1 and 3, differential, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.092
+     - 1.119
+     - 1.111
+     - 1.074
+     - extracted core
+   * - Edwards mu of units 1 and 3, common mode, 0.5 to 10 GHz
+     - at least 1.05
+     - 1.138
+     - 1.137
+     - 1.138
+     - 1.140
+     - extracted core
+   * - Ring at RFOUT after a kick into an output gate (dB)
+     - at most -20 at cold and fast
+     -
+     -
+     - -134.5
+     - -142.4
+     - extracted core
+   * - Ring on VDD after a kick into an output gate (dB)
+     - at most -20 at cold and fast
+     -
+     -
+     - -105.3
+     - -120.3
+     - extracted core
+   * - Ring at RFOUT after a kick into VDD (dB)
+     - at most -20 at cold and fast
+     -
+     -
+     - -129.2
+     - -143.7
+     - extracted core
+   * - Ring on VDD after a kick into VDD (dB)
+     - at most -20 at cold and fast
+     -
+     -
+     - -119.5
+     - -137.1
+     - extracted core
+   * - EN edge to envelope within 0.5 dB of final (ns)
+     - at most 300 at slow
+     -
+     - 236.2
+     -
+     -
+     - extracted core, pq_seq in d_cosim
+   * - Pout after wake-up (dBm)
+     -
+     -
+     - 8.56
+     -
+     -
+     - extracted core, pq_seq in d_cosim
+   * - Largest difference of the model's Pout from the transistors' (dB)
+     - at most 0.5 at typ and slow
+     - 0.338
+     - 0.368
+     -
+     -
+     - model against extracted core
+
+The PAE row and its stretch goal are unmet, at 16.8 % against 20 % and
+25 % at typ, and both are on the pending list (doc/failures.rst, note 8.4).
+Every other half-power row is met. At full drive at typ the half-power
+mode gives 10.30 dBm at 48.3 mA of supply current in the psat bench,
+against 14.69 dBm at 86.0 mA in the full-power mode.
+With the tuning switches of units 2 and 4 left open (a planted fault),
+Pout at full drive at typ falls to 9.83 dBm and PAE to 13.9 %, so the
+psat_half row does not catch that fault, and it is on the pending list
+(section 4).
+
+The input-power sweeps and the model's sweeps below come from ``make
+pout``, ``make pout HALF=1`` and ``make model HALF=1`` on commit 91f484b,
+in the view "extracted core", and each run folder is under
+build/signoff/runs/. The model's figure at typ comes from the half-power
+run of ``make model-params`` on the same commit. Commit 91f484b already
+holds the 3 ohm that commit 6f16384 placed in series with each retune path
+of units 1 and 3 (doc/failures.rst, note 8.6), which cost 0.11 dB of Psat
+in the half-power mode at typ. The CI run's psat at typ in the half-power
+mode (10.30 dBm) lies 0.01 dB above the sweep's Pout at full drive. The
 figures of the input-power sweep at typ in both modes are given in the
 following table.
 
@@ -1378,7 +1538,7 @@ mode.
 
 The model's half-power set (section 10) is fitted and compared with the
 transistors by ``make model HALF=1``, whose figures at typ and slow are
-given in the following table.
+given in the following table. The CI run gives the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -34,11 +34,12 @@ lower supply current.
 ## Results
 
 The figures below come from `signoff run signoff/pewter_quad.toml` and
-`signoff run signoff/pq_core.toml` in the CI run of commit a4a262a on
-2026-12-21 (`.ci/run` on a clean clone, 27.6 minutes of wall time and 138.7
+`signoff run signoff/pq_core.toml` in the CI run of commit 9b9e784 on
+2026-12-22 (`.ci/run` on a clean clone, 56.1 minutes of wall time and 263.5
 minutes of CPU), at the four corners named below the table. The core's
-configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, because one
-planted fault is not caught; only SIGNOFF PASS is signed off. The
+configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, because two
+rows miss their limits and only one of the four planted faults is caught.
+Only SIGNOFF PASS is signed off. The
 output-stage core is simulated from its drawn layout, extracted by Magic
 and folded back into the schematic's instances with every extracted
 capacitor (view "extracted core"), and every other analog block from its
@@ -47,59 +48,67 @@ schematic in place of its extraction.
 
 | Figure | Limit | typ | slow | cold | fast | View |
 |---|---|---|---|---|---|---|
-| Psat at 2.44 GHz (dBm) | at least 12 | 14.88 | 13.39 | 14.77 | 16.04 | extracted core |
-| PAE at Psat (%) | at least 20 | 28.7 | 26.0 | 31.6 | 30.1 | extracted core |
-| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 20.62 | 19.15 | 20.52 | 21.57 | extracted core |
-| Supply current at Psat (mA) | at most 145 at typ | 86.5 |  |  |  | extracted core |
-| Stress margin, whole psat run (V) | at least 0 | 0.172 | 0.174 | 0.148 | 0.109 | extracted core |
+| Psat at 2.44 GHz (dBm) | at least 12 | 14.69 | 13.19 | 14.57 | 15.87 | extracted core |
+| PAE at Psat (%) | at least 20 | 27.6 | 25.0 | 30.3 | 29.2 | extracted core |
+| Small-signal gain, 2.40 to 2.4835 GHz (dB) | at least 18 | 20.49 | 19.06 | 20.44 | 21.43 | extracted core |
+| Supply current at Psat (mA) | at most 145 at typ | 86.0 |  |  |  | extracted core |
+| Stress margin, whole psat run (V) | at least 0 | 0.181 | 0.179 | 0.159 | 0.105 | extracted core |
 | Edwards mu, driver, differential | at least 1.05 | 1.065 | 1.065 | 1.065 | 1.065 | extracted core |
-| Edwards mu, driver, common mode | at least 1.05 | 1.071 | 1.070 | 1.070 | 1.073 | extracted core |
-| Edwards mu, output units, differential | at least 1.05 | 1.108 | 1.124 | 1.126 | 1.093 | extracted core |
-| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.136 | 1.137 | extracted core |
-| Edwards mu, output units, differential | at least 1.05 | 1.153 | 1.153 | 1.153 | 1.153 | schematic core |
-| Edwards mu, output units, common mode | at least 1.05 | 1.136 | 1.135 | 1.136 | 1.137 | schematic core |
-| core_mu, output units in place, lowest mode | at least 1.05 | 1.108 | 1.124 | 1.126 | 1.093 | extracted core |
+| Edwards mu, driver, common mode | at least 1.05 | 1.071 | 1.070 | 1.070 | 1.074 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.099 | 1.113 | 1.114 | 1.085 | extracted core |
+| Edwards mu, output units, common mode | at least 1.05 | 1.138 | 1.137 | 1.137 | 1.139 | extracted core |
+| Edwards mu, output units, differential | at least 1.05 | 1.153 | 1.154 | 1.154 | 1.153 | schematic core |
+| Edwards mu, output units, common mode | at least 1.05 | 1.137 | 1.136 | 1.137 | 1.138 | schematic core |
+| core_mu, output units in place, lowest mode | at least 1.05 | 1.099 | 1.113 | 1.114 | 1.085 | extracted core |
 | Regulator phase margin (deg) | at least 45 | 81.3 | 87.9 | 86.6 | 76.0 | extracted core |
-| EN edge to envelope within 0.5 dB (ns) | at most 300 | 195.6 | 224.3 | 207.9 | 161.6 | extracted core, pq_seq in d_cosim |
-| Pout after wake-up (dBm) | at least 12 | 14.86 | 13.32 | 14.72 | 16.04 | extracted core, pq_seq in d_cosim |
-| Power-down current, 1.32 V and 85 C (uA) | at most 10 |  |  |  | 6.84 | extracted core, pq_seq as routed kit cells |
-| Model's Pout against the transistors' (dB) | at most 0.5 | 0.343 | 0.301 | 0.364 | 0.475 | model against extracted core |
-| Stress margin at Psat (V) | at least 0.1 (own row) | 0.172 | 0.174 | 0.148 | 0.109 | extracted core |
-| H3 at Psat (dBc) | at most -35 (own row) | -42.5 | -42.6 | -37.9 | -47.5 | extracted core |
+| EN edge to envelope within 0.5 dB (ns) | at most 300 | 195.6 | 223.9 | 207.5 | 162.8 | extracted core, pq_seq in d_cosim |
+| Pout after wake-up (dBm) | at least 12 | 14.67 | 13.12 | 14.53 | 15.87 | extracted core, pq_seq in d_cosim |
+| Power-down current, 1.32 V and 85 C (uA) | at most 10 |  |  |  | 7.05 | extracted core, pq_seq as routed kit cells |
+| Model's Pout against the transistors' (dB) | at most 0.5 | 0.380 | 0.318 | 0.394 | 0.514, unmet | model against extracted core |
+| Stress margin at Psat (V) | at least 0.1 (own row) | 0.181 | 0.179 | 0.159 | 0.105 | extracted core |
+| H3 at Psat (dBc) | at most -35 (own row) | -42.3 | -41.9 | -36.9 | -47.7 | extracted core |
 | Driver's tap, distance from 0.75 V (V) | at most 0.05 (own row) | 0.0014 | 0.0127 | 0.0066 | 0.0019 | extracted core |
-| lv/hv skews, smallest stress margin (V) | at least 0 (own row) |  | 0.118 |  | 0.093 | extracted core |
-| VSWR 3:1, four phases, smallest stress margin (V) | at least 0 (own row) |  |  |  | 0.058 | extracted core |
-| Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -66.6 | -63.3 | -68.2 | -73.9 | extracted core |
-| Half power: Psat at full drive (dBm) | at least 8 at typ, 6 at slow (own row) | pending | pending |  |  | extracted core |
-| Half power: PAE at full drive (%) | at least 20 at typ (own row) | pending |  |  |  | extracted core |
-| Half power, stretch: PAE at full drive (%) | at least 25 at typ (own row) | pending |  |  |  | extracted core |
-| Half power: stress margin, whole psat run (V) | at least 0 at typ and fast (own row) | pending |  |  | pending | extracted core |
-| Half power: Edwards mu, driver, differential | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
-| Half power: Edwards mu, driver, common mode | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
-| Half power: Edwards mu, units 1 and 3, differential | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
-| Half power: Edwards mu, units 1 and 3, common mode | at least 1.05 (own row) | pending | pending | pending | pending | extracted core |
-| Half power: ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 at cold and fast (own row) |  |  | pending | pending | extracted core |
-| Half power: EN edge to envelope within 0.5 dB (ns) | at most 300 at slow (own row) |  | pending |  |  | extracted core, pq_seq in d_cosim |
-| Half power: model's Pout against the transistors' (dB) | at most 0.5 at typ and slow (own row) | pending | pending |  |  | model against extracted core |
+| lv/hv skews, smallest stress margin (V) | at least 0 (own row) |  | 0.117 |  | 0.093 | extracted core |
+| VSWR 3:1, four phases, smallest stress margin (V) | at least 0 (own row) |  |  |  | 0.057 | extracted core |
+| Ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 (own row) | -64.9 | -62.1 | -66.4 | -72.1 | extracted core |
+| Half power: Psat at full drive (dBm) | at least 8 at typ, 6 at slow (own row) | 10.30 | 8.77 |  |  | extracted core |
+| Half power: PAE at full drive (%) | at least 20 at typ (own row) | 16.8, unmet |  |  |  | extracted core |
+| Half power, stretch: PAE at full drive (%) | at least 25 at typ (own row) | 16.8, unmet |  |  |  | extracted core |
+| Half power: stress margin, whole psat run (V) | at least 0 at typ and fast (own row) | 0.0165 |  |  | 0.0335 | extracted core |
+| Half power: Edwards mu, driver, differential | at least 1.05 (own row) | 1.065 | 1.065 | 1.065 | 1.065 | extracted core |
+| Half power: Edwards mu, driver, common mode | at least 1.05 (own row) | 1.071 | 1.070 | 1.070 | 1.072 | extracted core |
+| Half power: Edwards mu, units 1 and 3, differential | at least 1.05 (own row) | 1.092 | 1.119 | 1.111 | 1.074 | extracted core |
+| Half power: Edwards mu, units 1 and 3, common mode | at least 1.05 (own row) | 1.138 | 1.137 | 1.138 | 1.140 | extracted core |
+| Half power: ring 40 to 50 ns after a kick, worst of four (dB) | at most -20 at cold and fast (own row) |  |  | -105.3 | -120.3 | extracted core |
+| Half power: EN edge to envelope within 0.5 dB (ns) | at most 300 at slow (own row) |  | 236.2 |  |  | extracted core, pq_seq in d_cosim |
+| Half power: model's Pout against the transistors' (dB) | at most 0.5 at typ and slow (own row) | 0.338 | 0.368 |  |  | model against extracted core |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss and wcs passives, 1.08 V,
 85 C), cold (ss and wcs, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V,
--40 C). The half-power rows are marked pending until the next CI run, which
-will give their figures. Over eight fixed-seed mismatch samples at typ,
-Psat lies between 14.84 and 14.95 dBm and the stress margin between 0.162
-and 0.180 V. At the lv/hv MOS skews of the slow and fast corners the tap
-stays within 12.8 mV of 0.75 V. The stretch goal on Psat is met at typ, and
-the one on PAE is not (28.7 % against 30 %), because the driver's drain
-clamps conduct there. Three of the four planted faults are caught. With the
-output units' sources tied to VSS the mu rows still hold, and that fault is
-on the pending list. The sequencer's testbench with the model around it
-counts 0 failures and 0 unknown outputs after reset. The drawn core is
-269.8 um square, with zero DRC errors and an LVS match for Magic's
-extraction and for the folded one. On the kit's RF MOS model, outside CI,
-the gain at slow is 17.1 dB, under the 18 dB limit (doc/crossings.rst,
-section 4). doc/datasheet.rst holds the whole set of figures with its
-plots. `signoff/pending` lists what is still open, and CI prints it after
-the sign-off.
+-40 C). Over eight fixed-seed mismatch samples at typ, Psat lies between
+14.67 and 14.77 dBm and the stress margin between 0.166 and 0.187 V. At the
+lv/hv MOS skews of the slow and fast corners the tap stays within 12.8 mV
+of 0.75 V. The model's Pout lies 0.514 dB from the transistors' at fast,
+over the 0.5 dB limit, since the tuning switches were added
+(doc/failures.rst, note 8.9). The stretch goal on Psat is met at typ, and
+the one on PAE is not (27.6 % against 30 %), because the driver's drain
+clamps conduct there and the tuning switches' damping and gate capacitors
+cost 1.7 points. In the half-power mode the PAE row and its stretch
+goal are unmet (16.8 % against 20 % and 25 % at typ), and every other
+half-power row is met. Of the four planted faults, only the swapped
+wake-up steps are caught (91 failures of the sequencer's testbench). With
+the output units' sources tied to VSS the mu rows still hold (1.081 dm and
+1.139 cm at fast). With the off units' tuning switches left open, Pout in
+the half-power mode falls only to 9.83 dBm at typ, above its 8 dBm row.
+The reversed interstage secondary cannot be judged while the model's row
+misses at fast without it. All three are on the pending list. The
+sequencer's testbench with the model around it counts 0 failures and 0
+unknown outputs after reset. The drawn core is 269.8 um square, with zero
+DRC errors and an LVS match for Magic's extraction and for the folded one.
+On the kit's RF MOS model, outside CI, the gain at slow is 17.1 dB, under
+the 18 dB limit (doc/crossings.rst, section 4). doc/datasheet.rst holds the
+whole set of figures with its plots. `signoff/pending` lists what is still
+open, and CI prints it after the sign-off.
 
 ## Use
 
