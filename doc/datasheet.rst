@@ -132,7 +132,8 @@ SPICE models in both views, because the kit has no inductor model.
 
 The figures of this section come from the CI run on commit 9b9e784
 (2026-12-22, ``signoff run`` on each configuration in a clean clone, 56.1
-minutes of wall time and 263.5 minutes of CPU), in the view "extracted core"
+minutes of wall time and 263.5 minutes of CPU, high because a second CI run
+shared the machine for its first 35 minutes), in the view "extracted core"
 unless a row names another. The core's configuration ended SIGNOFF PASS and
 the macro's SIGNOFF OPEN, because two rows miss their limits and only one
 of the four planted faults is caught (see below). Every

@@ -36,7 +36,8 @@ lower supply current.
 The figures below come from `signoff run signoff/pewter_quad.toml` and
 `signoff run signoff/pq_core.toml` in the CI run of commit 9b9e784 on
 2026-12-22 (`.ci/run` on a clean clone, 56.1 minutes of wall time and 263.5
-minutes of CPU), at the four corners named below the table. The core's
+minutes of CPU, high because a second CI run shared the machine for its
+first 35 minutes), at the four corners named below the table. The core's
 configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, because two
 rows miss their limits and only one of the four planted faults is caught.
 Only SIGNOFF PASS is signed off. The
