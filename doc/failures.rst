@@ -881,3 +881,20 @@ against 0.1 V. The leg resistors back at 8.5 ohm gave 0.505 dB and XRD
 left out 0.516 dB. The row stays pending at 0.514 dB, and with it the
 planted fault that reverses an interstage secondary, which needs the row
 to pass without the fault.
+
+8.10 CI time with the half-power mode
+-------------------------------------
+
+The half-power rows add psat at typ, slow and fast, kick at fast and cold,
+the model at typ and slow, a half-mode deck in each mu run, the half-mode
+wake-up at slow and the open-switch fault, about 55 minutes of CPU on this
+machine. The CI run of commit 9b9e784 took 56.1 minutes of wall time and
+263.5 of CPU, over the 30 and 170 minutes, but a second CI run of a
+neighbouring commit shared the machine for its first 35 minutes, so that
+run's times are not the design's. The wake runs, which set the wall time,
+started 15 minutes into the run instead of about 5. To save time the psat,
+VSWR and pdown decks now use KLU (the same figures to the last printed
+digit at typ), the half-mode mu deck drives only the driver's and units 1
+and 3's ports with their sources on their coils, and the half-mode wake-up
+runs beside the full-mode one at slow. A CI run without another load on the
+machine has not been made yet.
