@@ -83,8 +83,9 @@ instead.
 
 The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C. The
 RF input is driven from two 50 ohm sources in antiphase, RFOUT is loaded by
-50 ohm, and VDD is fed through 1 nH and 0.2 ohm. IREF is 50 uA from a
-supply that is not the macro's, so it is not part of the supply current.
+50 ohm, and VDD is fed through 1 nH and 0.2 ohm. VSS returns to the
+testbench ground through 50 pH. IREF is 50 uA from a supply that is not the
+macro's, so it is not part of the supply current.
 Pin is the available input power, Pout the fundamental power in the load,
 and PAE is (Pout - Pin) / (VDD x mean supply current).
 
@@ -667,14 +668,16 @@ network.
 Each stage is taken as a four-port in place, with every other block present
 and biased. Port 1 is the stage's gate pair and port 2 its drain pair, each
 terminal referred to 50 ohm, so the differential reference is 100 ohm and
-the common-mode reference 25 ohm. The interstage transformer at the output
-units' gates and the combiner with its loaded secondary at their drains
-stay connected, so each unit is loaded by its share of the combiner. With
-the sources tied to VSS, the degeneration coils of every stage are shorted
-at once. The figures come from ``make mu CORNER=X`` at each corner on
-commit a4a262a, in the view "extracted core". Each mu is the lowest from
-0.5 to 10 GHz, with the frequency where it falls in parentheses, and MSG
-(\|S21\| / \|S12\|) is taken at 2.44 GHz. The output units give two sets of
+the common-mode reference 25 ohm. The common-mode figures include the
+50 pH VSS return of section 3, which both halves of a stage share. The
+interstage transformer at the output units' gates and the combiner with its
+loaded secondary at their drains stay connected, so each unit is loaded by
+its share of the combiner. With the sources tied to VSS, the degeneration
+coils of every stage are shorted at once. The figures come from
+``make mu CORNER=X`` at each corner on commit a4a262a, in the view
+"extracted core". Each mu is the lowest from 0.5 to 10 GHz, with the
+frequency where it falls in parentheses, and MSG (\|S21\| / \|S12\|) is
+taken at 2.44 GHz. The output units give two sets of
 figures, one for UA1 and UA3 and one for UA2 and UA4, so each pair shares
 one row.
 The mu and MSG table is given below.
@@ -952,7 +955,8 @@ stages off in reverse order. The wake-up figures of the CI run on commit
 
 The driver's tap follows the bandgap through a 26 ns filter in pq_vreg, so
 it rises without the bandgap's start-up overshoot, and a burst started at
-READY starts within 0.27 dB of its final envelope at every corner.
+READY starts within the 0.5 dB settling band of its final envelope at every
+corner.
 In power-down, with CLK running, the macro draws 7.05 uA at the fast corner,
 1.32 V and 85 C, against a limit of 10 uA, in the same CI run. That figure
 includes the routed sequencer's 3.81 uA (section 9).
