@@ -57,9 +57,10 @@ foreach point $points {
 
     # ---------------------------------------------------------------- conditions
 
-    # Plain decks carry the corner in run.sp, command benches in header.spice.
+    # Plain decks carry the corner in run.sp, command benches in header.spice;
+    # a command bench may write a run.sp of its own that only includes it.
     set header ""
-    foreach name {run.sp header.spice} {
+    foreach name {header.spice run.sp} {
         if {[file exists [file join $point $name]]} {
             set header [slurp [file join $point $name]]
             break

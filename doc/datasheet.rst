@@ -135,7 +135,9 @@ The figures of this section come from the CI run on commit 9b9e784
 (2026-12-22, ``signoff run`` on each configuration in a clean clone, 56.1
 minutes of wall time and 263.5 minutes of CPU, high because a second CI run
 shared the machine for its first 35 minutes), in the view "extracted core"
-unless a row names another. The core's configuration ended SIGNOFF PASS and
+unless a row names another. The CI run of commit d1ae805 on 2026-12-22,
+alone on the machine, printed the same worst, least and greatest figures in
+its results table in 14.7 minutes of wall time and 96.7 minutes of CPU. The core's configuration ended SIGNOFF PASS and
 the macro's SIGNOFF OPEN, because two rows miss their limits and only one
 of the four planted faults is caught (see below). Every
 full-power row of both configurations is met but the stretch goal on PAE

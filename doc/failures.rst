@@ -896,5 +896,21 @@ started 15 minutes into the run instead of about 5. To save time the psat,
 VSWR and pdown decks now use KLU (the same figures to the last printed
 digit at typ), the half-mode mu deck drives only the driver's and units 1
 and 3's ports with their sources on their coils, and the half-mode wake-up
-runs beside the full-mode one at slow. A CI run without another load on the
-machine has not been made yet.
+runs beside the full-mode one at slow. The CI run of commit d1ae805, alone
+on this machine, took 14.7 minutes of wall time and 96.7 of CPU; the
+landing CI of commit c87312f on the CI machine took 33.0 minutes of wall
+time (1979 s), over the 30.
+
+8.11 make wake stopped before naming its run
+--------------------------------------------
+
+On a fresh clone of commit d1ae805, ``make wake`` and ``make wake
+CORNER=slow HALF=1`` printed their figures and then stopped with
+"print_run.tcl: no lv in the run's deck or header", so neither ended with
+the line that names what it ran. Since the wake bench became a command
+bench, its run folder holds signoff's header.spice and also the bench's own
+run.sp, which only includes the header; bench/print_run.tcl read run.sp
+first and found no corner in it. It now reads header.spice first where
+there is one. Run again on the run folders of make wake (typ and slow with
+HALF=1), make pout HALF=1, make mu CORNER=fast and make model HALF=1, it
+printed each "ran:" line, and a new make wake at typ ended with it.

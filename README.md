@@ -37,7 +37,10 @@ The figures below come from `signoff run signoff/pewter_quad.toml` and
 `signoff run signoff/pq_core.toml` in the CI run of commit 9b9e784 on
 2026-12-22 (`.ci/run` on a clean clone, 56.1 minutes of wall time and 263.5
 minutes of CPU, high because a second CI run shared the machine for its
-first 35 minutes), at the four corners named below the table. The core's
+first 35 minutes), at the four corners named below the table. The CI run of
+commit d1ae805 on 2026-12-22, alone on the machine, printed the same worst,
+least and greatest figures in its results table in 14.7 minutes of wall
+time and 96.7 minutes of CPU. The core's
 configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, because two
 rows miss their limits and only one of the four planted faults is caught.
 Only SIGNOFF PASS is signed off. The
@@ -157,7 +160,11 @@ and `make vreg` run one sign-off bench each. TEMP (-40 to 85 C) and VDD
 outside those ranges, or a HALF other than 0 or 1, stops the run at once.
 Every run ends with a line that names its corner, conditions, power mode,
 view and run folder, and its figures are printed even when signoff reports
-a missed row.
+a missed row. signoff judges every row of the bench against the run, so
+`make wake` at typ, cold or fast reports the half-power wake-up row as not
+measured (that wake-up runs beside the full-power one only at slow, or
+alone with HALF=1), a run with HALF=1 judges the full-power rows against
+half-power figures, and make then ends with an error after the figures.
 
 The user runs leave tracked files alone. Two targets refresh them:
 `make layout-plot` redraws doc/pq_core_layout.png from the drawn core, and
