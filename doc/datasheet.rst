@@ -137,16 +137,16 @@ minutes of wall time and 263.5 minutes of CPU, high because a second CI run
 shared the machine for its first 35 minutes), in the view "extracted core"
 unless a row names another. The CI run of commit d1ae805 on 2026-12-22,
 alone on the machine, printed the same worst, least and greatest figures in
-its results table in 14.7 minutes of wall time and 96.7 minutes of CPU. The core's configuration ended SIGNOFF PASS and
-the macro's SIGNOFF OPEN, because two rows miss their limits and only one
-of the four planted faults is caught (see below). Every
-full-power row of both configurations is met but the stretch goal on PAE
-and the model's agreement at fast (section 10). In the half-power mode
-the PAE row and its stretch goal are unmet (section 12). The limits are
-the specification's rows, and a row that the specification sets at one
-corner only has no figure at the others. The rows of the sequencer and its
-flow are given in section 9, the model's in section 10 and the half-power
-mode's in section 12.
+its results table in 14.7 minutes of wall time and 96.7 minutes of CPU. The
+core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN,
+because two rows miss their limits and only one of the four planted faults
+is caught (see below). Every full-power row of both configurations is met
+but the stretch goal on PAE and the model's agreement at fast (section 10).
+In the half-power mode the PAE row and its stretch goal are unmet (section
+12). The limits are the specification's rows, and a row that the
+specification sets at one corner only has no figure at the others. The rows
+of the sequencer and its flow are given in section 9, the model's in section
+10 and the half-power mode's in section 12.
 
 The results of the macro's configuration are given in the following table.
 
